@@ -1,0 +1,35 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=A}
+C {iopin.sym} -200 -180 0 0 {name=p2 lab=B}
+C {iopin.sym} -200 -160 0 0 {name=p3 lab=Y}
+C {iopin.sym} -200 -140 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -200 -120 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 80 100 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 120 130 0 1 {name=l3 lab=X1}
+C {lab_pin.sym} 120 100 0 1 {name=l4 lab=VDD}
+T {twice unit for the stack of two} 140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 100 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 70 0 1 {name=l5 lab=X1}
+C {lab_pin.sym} 340 100 0 0 {name=l6 lab=B}
+C {lab_pin.sym} 380 130 0 1 {name=l7 lab=Y}
+C {lab_pin.sym} 380 100 0 1 {name=l8 lab=VDD}
+T {twice unit for the stack of two} 400 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 100 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 70 0 1 {name=l9 lab=Y}
+C {lab_pin.sym} 600 100 0 0 {name=l10 lab=A}
+C {lab_pin.sym} 640 130 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 640 100 0 1 {name=l12 lab=VSS}
+T {unit pull-down} 660 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 70 0 1 {name=l13 lab=Y}
+C {lab_pin.sym} 860 100 0 0 {name=l14 lab=B}
+C {lab_pin.sym} 900 130 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 900 100 0 1 {name=l16 lab=VSS}
+T {unit pull-down} 920 50 0 0 0.2 0.2 {}

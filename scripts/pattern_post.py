@@ -1,0 +1,124 @@
+"""Bit errors, retention, wake time and sleep current from a pattern run."""
+
+import os
+import sys
+
+import stimulus
+from waveforms import WaveformError, load, print_figure
+
+# Q above 0.7 VDD reads 1 and below 0.3 VDD reads 0; anything between is an error.
+HIGH = 0.7
+LOW = 0.3
+# VDDP must have collapsed, and VDDA settled on VRET, before SLEEP is released.
+VDDP_COLLAPSED_V = 0.1
+VDDA_SETTLED_V = 0.020
+CHECK_BEFORE_WAKE = 0.1
+
+
+def q_name(bit):
+    return f"v(q{bit})"
+
+
+def read_word(waves, when, vdd):
+    """Bits of Q at a time: 1, 0 or None where the level is undecided."""
+    bits = []
+    for bit in range(stimulus.BITS):
+        level = waves.at(q_name(bit), when)
+        if level >= HIGH * vdd:
+            bits.append(1)
+        elif level <= LOW * vdd:
+            bits.append(0)
+        else:
+            bits.append(None)
+    return bits
+
+
+def bit_errors(bits, expected):
+    return sum(1 for bit, value in enumerate(bits) if value != (expected >> bit) & 1)
+
+
+def sample_time(cycle_index, period):
+    return stimulus.edge_time(cycle_index, period) + stimulus.SAMPLE_PHASE * period
+
+
+def leakage_window(seq, period):
+    stopped = [k for k, c in enumerate(seq) if c.sleep and not c.clock]
+    if len(stopped) < 2:
+        raise ValueError("the sequence has no clock-stopped sleep window")
+    return stimulus.edge_time(stopped[1], period), stimulus.edge_time(stopped[-1] + 1, period)
+
+
+def settle_time(waves, expected, start, stop, vdd):
+    """Last time a Q bit crossed half supply on its way to its expected level."""
+    latest = start
+    for bit in range(stimulus.BITS):
+        crossing = waves.last_crossing(q_name(bit), vdd / 2, start, stop)
+        if crossing is not None:
+            latest = max(latest, crossing)
+    return latest
+
+
+def measure(waves, seq):
+    period = waves.at("v(periodmark)", waves.time[-1]) * 1e-9
+    vdd = waves.at("v(supplymark)", waves.time[-1])
+    if not 1e-9 <= period <= 1e-6 or not 0.5 <= vdd <= 2.0:
+        raise ValueError(f"period {period:g} s or supply {vdd:g} V out of range")
+
+    figures = {}
+    errors = {"read": 0, "retention": 0}
+    first_retention = None
+    for index, phase, address, expected in stimulus.expected_reads(seq):
+        if expected is None:
+            raise ValueError(f"cycle {index} reads word {address} before it is written")
+        bits = read_word(waves, sample_time(index, period), vdd)
+        wrong = bit_errors(bits, expected)
+        if phase in errors:
+            errors[phase] += wrong
+        if phase == "retention" and first_retention is None:
+            first_retention = (index, expected, wrong)
+
+    wake = stimulus.sleep_fall_times(seq, period)[-1]
+    check = wake - CHECK_BEFORE_WAKE * period
+    vddp = waves.at("v(xdut.vddp)", check)
+    vdda_offset = abs(waves.at("v(xdut.vdda)", check) - waves.at("v(vret)", check))
+    figures["vddp_sleep_mv"] = vddp * 1e3
+    figures["vdda_retention_mv"] = vdda_offset * 1e3
+    retention_reads = sum(1 for r in stimulus.expected_reads(seq) if r[1] == "retention")
+    if vdda_offset > VDDA_SETTLED_V:
+        # the array never sat on VRET, so what came back proves nothing about retention
+        errors["retention"] = retention_reads * stimulus.BITS
+
+    figures["errors"] = errors["read"]
+    figures["retention_errors"] = errors["retention"]
+
+    start, stop = leakage_window(seq, period)
+    current = -(waves.mean("i(vvdd)", start, stop) + waves.mean("i(vvret)", start, stop))
+    figures["sleep_ua"] = current * 1e6
+
+    if first_retention is not None and first_retention[2] == 0 and vddp <= VDDP_COLLAPSED_V:
+        index, expected, _ = first_retention
+        edge = stimulus.edge_time(index, period)
+        settled = settle_time(waves, expected, edge, sample_time(index, period), vdd)
+        figures["wake_ns"] = (settled - wake) * 1e9
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "pattern.dat")
+    try:
+        figures = measure(load(path), stimulus.pattern_sequence())
+    except (WaveformError, ValueError) as error:
+        print(f"pattern_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print_figure(name, value)
+    if "wake_ns" not in figures:
+        print("pattern_post: no wake time, because the first read after wake failed "
+              "or VDDP had not collapsed", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+import pytest
+
+import pattern_post
+import stimulus
+from waveforms import WaveformError, load
+
+PERIOD = 10e-9
+VDD = 1.2
+ACCESS = 2e-9
+COLUMNS = ([f"v(q{b})" for b in range(16)]
+           + ["v(xdut.vddp)", "v(xdut.vdda)", "v(vret)", "i(vvdd)", "i(vvret)", "v(periodmark)", "v(supplymark)"])
+
+
+def synthetic_run(path, flip=None, late_bit=None, vdda_sleep=0.7, vddp_sleep=0.0,
+                  idd=-1.0e-6, iret=-0.5e-6, wrong_retention=False):
+    """A run where each read's Q settles ACCESS after its edge, with one bit optionally wrong."""
+    seq = stimulus.pattern_sequence()
+    words = {}
+    for index, phase, address, expected in stimulus.expected_reads(seq):
+        value = expected
+        if flip is not None and flip[0] == index:
+            value ^= 1 << flip[1]
+        if wrong_retention and phase == "retention":
+            value ^= 0xFFFF
+        words[index] = value
+    end = stimulus.stop_time(seq) * PERIOD
+    times = sorted({0.0, end}
+                   | {stimulus.edge_time(k, PERIOD) + d for k in words for d in (ACCESS - 0.1e-9, ACCESS + 0.1e-9)}
+                   | {t for k in range(len(seq) + 1) for t in (k * PERIOD + 0.01e-9, (k + 1) * PERIOD - 0.01e-9)}
+                   | {(k + stimulus.SLEEP_PHASE) * PERIOD + d for k in range(len(seq)) for d in (-1e-12, 1e-12)})
+    falls = stimulus.sleep_fall_times(seq, PERIOD)
+    rows = []
+    for t in times:
+        current = 0
+        for index, value in words.items():
+            delay = ACCESS + (1e-9 if late_bit is not None and index == late_bit[0] else 0)
+            if t >= stimulus.edge_time(index, PERIOD) + delay:
+                current = value
+        changes = [k for k in range(len(seq)) if (k + stimulus.SLEEP_PHASE) * PERIOD <= t]
+        asleep = seq[changes[-1] if changes else 0].sleep
+        q = [VDD * ((current >> b) & 1) for b in range(16)]
+        rows.append([t] + q + [vddp_sleep if asleep else VDD, vdda_sleep if asleep else VDD, 0.7,
+                               idd, iret, 10.0, VDD])
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + COLUMNS) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return seq, falls
+
+
+def measure(path):
+    return pattern_post.measure(load(str(path)), stimulus.pattern_sequence())
+
+
+def test_clean_run(tmp_path):
+    path = tmp_path / "pattern.dat"
+    _, falls = synthetic_run(path)
+    figures = measure(path)
+    assert figures["errors"] == 0
+    assert figures["retention_errors"] == 0
+    assert figures["sleep_ua"] == pytest.approx(1.5, rel=1e-3)
+    first = next(r for r in stimulus.expected_reads(stimulus.pattern_sequence()) if r[1] == "retention")
+    expected_wake = (stimulus.edge_time(first[0], PERIOD) + ACCESS - falls[-1]) * 1e9
+    assert figures["wake_ns"] == pytest.approx(expected_wake, abs=0.15)
+
+
+def test_one_flipped_bit_is_one_error(tmp_path):
+    path = tmp_path / "pattern.dat"
+    reads = [r for r in stimulus.expected_reads(stimulus.pattern_sequence()) if r[1] == "read"]
+    synthetic_run(path, flip=(reads[3][0], 7))
+    figures = measure(path)
+    assert figures["errors"] == 1
+    assert figures["retention_errors"] == 0
+
+
+def test_retention_errors_counted_apart(tmp_path):
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path, wrong_retention=True)
+    figures = measure(path)
+    assert figures["errors"] == 0
+    assert figures["retention_errors"] == 16 * 16
+    assert "wake_ns" not in figures
+
+
+def test_array_off_vret_fails_retention(tmp_path):
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path, vdda_sleep=1.1)
+    figures = measure(path)
+    assert figures["retention_errors"] == 16 * 16
+    assert figures["vdda_retention_mv"] == pytest.approx(400, rel=1e-3)
+
+
+def test_vddp_not_collapsed_gives_no_wake(tmp_path):
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path, vddp_sleep=0.5)
+    figures = measure(path)
+    assert figures["vddp_sleep_mv"] == pytest.approx(500, rel=1e-3)
+    assert "wake_ns" not in figures
+
+
+def test_sleep_current_sign_and_sum(tmp_path):
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path, idd=-3e-6, iret=-0.25e-6)
+    assert measure(path)["sleep_ua"] == pytest.approx(3.25, rel=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    assert pattern_post.main([str(tmp_path)]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path)
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [i for i, name in enumerate(header) if name != "i(vvret)"]
+    path.write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
+    assert pattern_post.main([str(tmp_path)]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError):
+        load(str(path))
+    assert pattern_post.main([str(tmp_path)]) == 1

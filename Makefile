@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 ARRAY_CELLS := mt_bitcell mt_dummycell mt_replicacell mt_replicaoff
 
-.PHONY: all cells stimulus rtl test signoff clean
+.PHONY: all cells stimulus rtl setup test signoff check clean
 
 all: cells build/cells/maetrim_core.spice stimulus rtl
 
@@ -36,11 +36,24 @@ build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test:
+# tools the build calls; the kit and the EDA tools come with the machine
+setup:
+	@for tool in xschem ngspice iverilog vvp signoff klayout; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole; the pending list is printed either way
 signoff: all
-	signoff run signoff/maetrim.toml
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -10,11 +10,15 @@
 .include $ROOT/spice/pad.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies: the macro's own, through package and grid resistance, and the bench's
+* supplies through package resistance and board decoupling, then an ammeter at each macro pin
 vvdd vddsrc 0 pwl(0 0 {0.5*period_ns*1e-9} {vdd})
-rvdd vddsrc vdd 0.5
+rvdd vddsrc vddboard 0.5
+cvdd vddboard 0 100p
+vidd vddboard vdd 0
 vvret vretsrc 0 pwl(0 0 {0.5*period_ns*1e-9} {vret})
-rvret vretsrc vret 2
+rvret vretsrc vretboard 2
+cvret vretboard 0 100p
+viret vretboard vret 0
 vbench vbench 0 pwl(0 0 {0.5*period_ns*1e-9} {vdd})
 
 * bench clock, gated while the macro sleeps so that the sleep current is leakage

@@ -3,15 +3,16 @@
 .include $ROOT/benches/macro_io.inc
 .include $ROOT/build/stimulus/pattern.inc
 
-.option klu
+* KLU for speed; gear and a tight reltol carry the power-up of hundreds of latches
+.option klu method=gear reltol=1e-4
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.vddp) v(xdut.vdda) v(vret) i(vvdd) i(vvret) v(sleep) v(periodmark) v(supplymark)
-.tran 20p {stop_cycles*period_ns*1e-9} uic
++ v(xdut.vddp) v(xdut.vdda) v(vret) i(vidd) i(viret) v(sleep) v(periodmark) v(supplymark)
+.tran 100p {stop_cycles*period_ns*1e-9} 0 1n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata pattern.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vddp) v(xdut.vdda) v(vret) i(vvdd) i(vvret) v(sleep) v(periodmark) v(supplymark)
+wrdata pattern.dat v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vddp) v(xdut.vdda) v(vret) i(vidd) i(viret) v(sleep) v(periodmark) v(supplymark)
 .endc
 .end

@@ -92,7 +92,8 @@ def measure(waves, seq):
     figures["retention_errors"] = errors["retention"]
 
     start, stop = leakage_window(seq, period)
-    current = -(waves.mean("i(vvdd)", start, stop) + waves.mean("i(vvret)", start, stop))
+    # the ammeters read positive for current into the macro
+    current = waves.mean("i(vidd)", start, stop) + waves.mean("i(viret)", start, stop)
     figures["sleep_ua"] = current * 1e6
 
     if first_retention is not None and first_retention[2] == 0 and vddp <= VDDP_COLLAPSED_V:

@@ -3,8 +3,8 @@
 .subckt mt_control CLK CE WE RST CLAMP RBL RWL WLEN SAE PREB WEN CLKI VDD VSS
 
 * clock tree for about 25 registers
-xclkb CLK CLKB VDD VSS mt_inv4
-xclki CLKB CLKI VDD VSS mt_inv16
+xclkb CLK CLKB VDD VSS mt_inv1
+xclki CLKB CLKI VDD VSS mt_inv4
 
 * access registers
 xce CE CLKI RST CEQ VDD VSS mt_dff
@@ -20,9 +20,9 @@ xcp5 CP4 VDD CP5 VDD VSS mt_nand2
 xcp6 CP5 CP6 VDD VSS mt_inv4
 xcp7 CP6 DCLK VDD VSS mt_dly
 
-* word line enable, reset by SAE so that the bitlines stop near the sensed split
-xwlen DCLK CEQ SAEB WLENB VDD VSS mt_nand3
-xwlenbuf WLENB WLEN VDD VSS mt_inv16
+* word line enable, cut by the replica bitline itself so that the bitlines stop near the sensed split
+xwlen DCLK CEQ RBL WLENB VDD VSS mt_nand3
+xwlenbuf WLENB WLEN VDD VSS mt_inv4
 
 * replica word line, reads only
 xrwln WLEN WEQB RWLB VDD VSS mt_nand2
@@ -37,9 +37,7 @@ xsae SAEB SAE VDD VSS mt_inv16
 * precharge while CLK is low, and only once the word line enable has fallen
 xwlend WLEN WLEND VDD VSS mt_dly
 xpre CLKI WLEND PRE VDD VSS mt_nor2
-xpre1 PRE PRE1 VDD VSS mt_inv1
-xpre2 PRE1 PRE2 VDD VSS mt_inv4
-xpre3 PRE2 PREB VDD VSS mt_inv16
+xpreb PRE PREB VDD VSS mt_inv4
 
 * write drivers follow the word line enable
 xwenb WLEN WEQ WENB VDD VSS mt_nand2

@@ -8,11 +8,11 @@ PERIOD = 10e-9
 VDD = 1.2
 ACCESS = 2e-9
 COLUMNS = ([f"v(q{b})" for b in range(16)]
-           + ["v(xdut.vddp)", "v(xdut.vdda)", "v(vret)", "i(vvdd)", "i(vvret)", "v(periodmark)", "v(supplymark)"])
+           + ["v(xdut.vddp)", "v(xdut.vdda)", "v(vret)", "i(vidd)", "i(viret)", "v(periodmark)", "v(supplymark)"])
 
 
 def synthetic_run(path, flip=None, late_bit=None, vdda_sleep=0.7, vddp_sleep=0.0,
-                  idd=-1.0e-6, iret=-0.5e-6, wrong_retention=False):
+                  idd=1.0e-6, iret=0.5e-6, wrong_retention=False):
     """A run where each read's Q settles ACCESS after its edge, with one bit optionally wrong."""
     seq = stimulus.pattern_sequence()
     words = {}
@@ -100,7 +100,7 @@ def test_vddp_not_collapsed_gives_no_wake(tmp_path):
 
 def test_sleep_current_sign_and_sum(tmp_path):
     path = tmp_path / "pattern.dat"
-    synthetic_run(path, idd=-3e-6, iret=-0.25e-6)
+    synthetic_run(path, idd=3e-6, iret=0.25e-6)
     assert measure(path)["sleep_ua"] == pytest.approx(3.25, rel=1e-3)
 
 
@@ -113,7 +113,7 @@ def test_missing_column_fails(tmp_path):
     synthetic_run(path)
     lines = path.read_text().splitlines()
     header = lines[0].split()
-    keep = [i for i, name in enumerate(header) if name != "i(vvret)"]
+    keep = [i for i, name in enumerate(header) if name != "i(viret)"]
     path.write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
     assert pattern_post.main([str(tmp_path)]) == 1
 

@@ -1,0 +1,57 @@
+"""Sense margin of one sample: StrongARM offset and bitline split at SAE."""
+
+import os
+import string
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import sense_measure  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OFFSET_SAMPLE_NS = 4.0
+PERIOD_NS = 10.0
+
+
+def write_deck(template, folder):
+    text = string.Template((ROOT / "benches" / template).read_text()).substitute(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        stdcells=STDCELLS, root=ROOT)
+    deck = folder / template
+    deck.write_text(text)
+    return deck
+
+
+def measure_offset(folder, vdd):
+    session = sense_measure.Session(write_deck("sense_offset.sp", folder), folder / "sense_offset.log")
+    try:
+        return sense_measure.offset_mv(session, vdd, OFFSET_SAMPLE_NS)
+    finally:
+        session.close()
+
+
+def measure_split(folder, vdd):
+    session = sense_measure.Session(write_deck("sense_split.sp", folder), folder / "sense_split.log")
+    try:
+        session.run(f"tran 20p {2 * PERIOD_NS - 1:.6g}n uic")
+        return sense_measure.split_mv(session, vdd, 1.5 * PERIOD_NS)
+    finally:
+        session.close()
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    offset = measure_offset(folder, vdd)
+    split = measure_split(folder, vdd)
+    sense_measure.print_figures(sense_measure.figures(offset, split))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sense_measure.SimulationError, sense_measure.MeasurementError, KeyError, OSError) as error:
+        print(f"sense: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by readers who had only the
+specification and the plan. Each finding below is a case that fails as the plan
+stood, worked through by hand. A second reading of the plan added cases R1 to
+R5. Every fix went into the design without easing a limit.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - critical
+     - A trim bench that runs two whole-macro searches and two checkerboards
+       at one corner needs about 240 macro cycles, well past the 30-minute
+       limit of one run at the cycle cost the plan assumed.
+     - The search runs on the synthesizer, padding line and gauge alone, with
+       the controller RTL in the loop. One pattern run at the trimmed supply
+       follows. The runs below the trimmed supply moved to the lowest bench,
+       which stops at the first bit error.
+     - trim bench; its CPU time is in the README's results.
+   * - 2
+     - critical
+     - The whole CI was estimated at 8 CPU-hours, over the two hours that CI
+       may take on 8 cores.
+     - The cost of one macro cycle was measured first. With KLU, a free
+       maximum time step and only the measured nodes saved, a 100 MHz cycle
+       costs a few CPU-seconds instead of the assumed 20.
+     - doc/failures.rst (cycle cost); the CI wall time in the README.
+   * - 3
+     - critical
+     - A gauge stuck at 0 ends both searches at code 0 with fail, and a gauge
+       stuck full ends both at the floor, yet each gives one end code.
+     - Only searches that end with done and without fail count as an end
+       code. The bench prints the gauge count at every step. Project rows:
+       the count never rises as the supply falls, and the ss search locks
+       above the floor.
+     - trim bench rows trim_count_monotonic and trim_locks_above_floor. The
+       planted stuck-latch fault is not built yet and is listed in
+       signoff/pending.
+   * - 4
+     - major
+     - The controller samples the gauge on the first clock after the tester's
+       acknowledge, reads a capture taken at the old supply and stores a code
+       one step too low.
+     - Four-phase handshake. TRIM is low while the supply moves, and the
+       controller judges the second capture after TRIM rises, on a falling
+       edge.
+     - trim bench with the RTL in d_cosim; the RTL's own Icarus tests. The
+       controller bench with an early, late and held acknowledge comes with
+       the controller rows, listed as pending.
+   * - 5
+     - major
+     - A wake released by a fixed always-on delay can land on the first
+       accepted clock edge and leave the input registers metastable.
+     - The reset and the word line clamps are released by a two-flop
+       synchronizer on CLK (see also R1).
+     - pattern bench (wake_ns); the wake block bench with a sweep of SLEEP
+       phase and supply is not built yet.
+   * - 6
+     - major
+     - Without a discharge path VDDP stays near the supply through a short
+       sleep, so the bench never sees a power-up from 0 V, and the header's
+       leakage reads low.
+     - A sleep-only NMOS pulls VDDP to VSS, break-before-make with the header.
+       The pattern bench measures VDDP before it releases SLEEP and reads the
+       sleep current with the clock stopped, once VDDP has collapsed.
+     - pattern bench, project row vddp_collapsed (at most 100 mV).
+   * - 7
+     - major
+     - A sense design on budget (12 mV sigma over an 80 mV split) fails the
+       locked ratio about one draw in five, since a sigma from 20 samples
+       spreads by 16%.
+     - Offset sigma of at most 10 mV against a split of at least 100 mV: input
+       pair of 4 um by 0.25 um, latch pairs of at least 0.25 um2, replica
+       bitline about a quarter of a data bitline.
+     - sense bench at every corner.
+   * - 8
+     - major
+     - Gauge stages of two inverters give a span of about 1.5 ns, more than
+       one 50 mV step moves the edge, so the count passes through middle
+       values and a single guard no longer means one step.
+     - Single-inverter stages with alternating latch polarity (about 50 ps a
+       stage) and a padding line of stacked-device units, which are more
+       supply-sensitive.
+     - trim bench prints step_over_span at every corner; project row
+       trim_step_over_span (at least 1.2).
+   * - 9
+     - minor
+     - The VRET switch was meant to be held off by VDDA lying above VRET,
+       which fails while VDDA ramps.
+     - Its gate and n-well sit on VDD in operation.
+     - mt_power; pattern bench retention at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - major
+     - SLEEP falls just before a CLK edge, inside the first synchronizer
+       flop's window. The flop takes the next edge instead, the reset is
+       released one edge late, and a read presented at the third edge is
+       lost.
+     - The first access is accepted at the fourth rising edge after SLEEP
+       falls, and CE must stay 0 until then. The worst wake is about 40 ns
+       plus one access at 100 MHz.
+     - pattern bench sequence (stimulus.py); the SLEEP phase sweep of the
+       wake block bench is still to be built (signoff/pending).
+   * - R2
+     - major
+     - A die trimmed once at one temperature runs at the other end of the
+       range with a stored code that may be one step too low.
+     - Open. The trim temperature and the PAD and guard that keep one stored
+       code safe from -20 to 85 C are still to be chosen.
+     - listed in signoff/pending until the trim bench runs the stored code at
+       both temperature ends.
+   * - R3
+     - major
+     - With the VRET switch never on, VDDA floats down slowly from the supply
+       during a short sleep, every bit reads back, and the retention row
+       passes without the array ever sitting at 0.7 V.
+     - The pattern bench measures VDDA against VRET before wake and counts
+       every retention bit as an error unless VDDA is within 20 mV of VRET.
+     - pattern bench, retention row and project row vdda_on_vret.
+   * - R4
+     - major
+     - A gauge that always reads full walks every search to the floor, where
+       most corners are expected to end anyway, and both trim rows pass.
+     - The ss search must lock above the floor (project row), and the bench
+       prints the count at every step.
+     - trim bench row trim_locks_above_floor; a search that locks above the
+       floor at every corner is listed in signoff/pending.
+   * - R5
+     - major
+     - No bench reads GAUGE at the macro's pins with TRIM at 1, so a reversed
+       bus or wrong isolation polarity at the top level passes every row.
+     - Not built yet.
+     - listed in signoff/pending: a few TRIM cycles in the pattern bench,
+       compared with the stand-alone monitor.

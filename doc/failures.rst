@@ -1,0 +1,83 @@
+Design failures
+===============
+
+Each failure met while building MAETRIM, with its cause and the fix. Attempts
+at a missed limit are numbered under that limit.
+
+Simulation cost of a macro cycle
+--------------------------------
+
+The plan assumed 20 CPU-seconds for a 100 MHz cycle of the whole macro. The
+pattern deck at tt (98 cycles, KLU, gear, a 1 ns maximum step and only the
+measured nodes saved) took 237 CPU-seconds with the default reltol, about 2.4 s
+a cycle including the 7 s it takes to read the netlist. With reltol=1e-4,
+which the decks need (see below), the same run took 730 CPU-seconds, about
+7.4 s a cycle. Both runs had a placeholder in place of the delay monitor.
+
+Time step too small at power-up
+-------------------------------
+
+The first decks stopped with "timestep too small" near 2 ns, while the supply
+ramped through about 0.5 V and every latch in the macro resolved at once, and
+once at 24 ns during the wake in-rush. Changes of gmin, trtol, itl4, maxord,
+the ramp and the maximum step moved or hid the failure without removing it.
+Gear with reltol=1e-4 ran every case tried, at about three times the cost, and
+is now in every macro deck. The bench supplies also gained 100 pF of board
+decoupling behind their package resistance, with an ammeter at each macro pin.
+
+Bench drove the stimulus sources from the buffers
+-------------------------------------------------
+
+The kit's cells put their output first (sg13g2_buf_2 X A VDD VSS). The first
+pattern deck wired them input first, so the buffers drove the PWL sources and
+SLEEP never reached the macro. The bench now connects them output first.
+
+Flop left reset holding a 1
+---------------------------
+
+The first mt_dff reset its master through a NOR, which left the master storing
+1. Where the reset was released while CLK was high, Q went to 1 at once: the
+wake synchronizer released the reset without a single clock edge, and the CE
+register would have started an access nobody asked for. The master is now a
+NAND on the inverted reset, so the master holds 0 under reset and Q stays 0
+when it is released.
+
+Read energy over the limit
+--------------------------
+
+The specification's limit is 3 pJ for a 16-bit read at tt, 1.2 V, 27 C.
+
+1. 3.22 pJ (energy deck at tt, schematic, placeholder monitor). The bitlines
+   swung almost to ground on every read. The cell drove them at about
+   3 V/ns, and the word line was only reset through SAE, four stages after the
+   replica bitline tripped. Fix: the word line enable is cut by the replica
+   bitline itself, and the access device went from 0.3 to 0.2 um.
+2. 3.16 pJ after that fix; a run with an ammeter on each block put 0.93 pJ in
+   the timing block, mostly four 16-unit inverters. Fix: the clock, word line
+   enable and precharge drivers went down to 4-unit inverters, which still
+   meet their edges with margin.
+3. 3.97 pJ once the sense amplifier gained two 40 fF MOS capacitors on its
+   inner nodes, which it had been given for a 10 mV offset sigma at a 100 mV
+   split. 2.99 pJ without them. The split at SAE is about 0.75 V at tt, so the
+   capacitors were removed and the offset sigma (about 38 mV without them) is
+   held against that larger split by the sense row. The access device went
+   down to the minimum 0.15 um to slow the bitlines further.
+
+Sense amplifier offset
+----------------------
+
+The set-reset latch loaded the two sense-amplifier outputs differently in
+each of its states, which gave offsets of 25 mV and more that followed the
+last decision. Each output now drives an inverter, so both latch nodes see the
+same load. With the input common mode at the supply the input pair enters
+triode before the latch takes over, so the latch pair's mismatch counts about
+1.5 times at the input. The capacitors that cured this cost 1 pJ a read and
+were removed (see Read energy).
+
+Output driver leakage
+---------------------
+
+The first mt_qiso (a NAND and an inverter) leaked 11.7 nA at ff, 85 C, mostly
+through its off output PMOS, which with 32 drivers is over the always-on share
+of the sleep budget. It is now a NOR stage with stacked pull-ups that are both
+off in sleep, 7.0 nA.

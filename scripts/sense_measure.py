@@ -1,0 +1,160 @@
+"""Sense-amplifier offset and bitline split from an ngspice session."""
+
+import math
+import re
+import subprocess
+import sys
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"unknown (?:subckt|model|parameter)", re.IGNORECASE),
+    re.compile(r"no such file or directory", re.IGNORECASE),
+    re.compile(r"aren't any circuits loaded", re.IGNORECASE),
+)
+MARKER = "@@sense_measure_done"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def check_output(text):
+    for pattern in ERROR_PATTERNS:
+        match = pattern.search(text)
+        if match:
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+            raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+def parse_measure(text, name):
+    """Value of one .meas or meas result; a failed or missing measure raises."""
+    if re.search(rf"^\s*{re.escape(name)}\s.*failed", text, re.IGNORECASE | re.MULTILINE):
+        raise MeasurementError(f"measure {name} failed")
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})(?:\s|$)", text, re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"measure {name} not found")
+    if len(found) > 1:
+        raise MeasurementError(f"measure {name} printed {len(found)} times")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise MeasurementError(f"measure {name} is {value}")
+    return value
+
+
+def decision(outp, outn, q, vdd):
+    """True when the latch called INP above INN; an unresolved or inconsistent read raises."""
+    if abs(outp - outn) < 0.5 * vdd:
+        raise MeasurementError(f"sense amplifier unresolved: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
+    called_high = outp > outn
+    if called_high and q < 0.8 * vdd or not called_high and q > 0.2 * vdd:
+        raise MeasurementError(f"latch output {q:.3f} V disagrees with the sense amplifier")
+    return called_high
+
+
+def bisect(decide, low, high, steps):
+    """Input at which decide() changes its answer, searched between low and high."""
+    if not low < high or steps < 1:
+        raise ValueError("bisection needs low < high and at least one step")
+    at_low = decide(low)
+    at_high = decide(high)
+    if at_low == at_high:
+        raise MeasurementError(f"no change of decision between {low} and {high}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if decide(middle) == at_low:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+class Session:
+    """One interactive ngspice process, so that a sample keeps its mismatch."""
+
+    def __init__(self, deck, log_path, program="ngspice"):
+        self.log = open(log_path, "w")
+        self.count = 0
+        self.process = subprocess.Popen(
+            [program, "-p", deck], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        startup = self.command("echo loaded")
+        check_output(startup)
+        if "Circuit:" not in startup:
+            raise SimulationError(f"ngspice loaded no circuit from {deck}")
+
+    def command(self, line):
+        self.process.stdin.write(f"{line}\necho {MARKER}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            text = self.process.stdout.readline()
+            if not text:
+                self.log.write("".join(lines))
+                raise SimulationError(f"ngspice ended during: {line}")
+            if text.strip() == MARKER:
+                break
+            lines.append(text)
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        return output
+
+    def run(self, line):
+        output = self.command(line)
+        check_output(output)
+        return output
+
+    def measure(self, expression):
+        self.count += 1
+        name = f"m{self.count}"
+        return parse_measure(self.run(f"meas tran {name} {expression}"), name)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+def offset_mv(session, vdd, sample_ns, low_mv=-60.0, high_mv=60.0, steps=11):
+    """Differential input (INP minus INN) at which the StrongARM changes its call."""
+    def decide(dv_mv):
+        session.run(f"alterparam dv={dv_mv * 1e-3:.9g}")
+        session.run("reset")
+        session.run(f"tran 2p {sample_ns + 0.1:.6g}n")
+        outp = session.measure(f"find v(outp) at={sample_ns}n")
+        outn = session.measure(f"find v(outn) at={sample_ns}n")
+        q = session.measure(f"find v(q) at={sample_ns}n")
+        return decision(outp, outn, q, vdd)
+    return bisect(decide, low_mv, high_mv, steps)
+
+
+def split_mv(session, vdd, start_ns):
+    """BL minus BLB where SAE first rises through half the supply after start_ns."""
+    time = session.measure(f"when v(sae)={0.5 * vdd:.6g} rise=1 from={start_ns:.6g}n")
+    bl = session.measure(f"find v(bl) at={time:.6e}")
+    blb = session.measure(f"find v(blb) at={time:.6e}")
+    return 1e3 * (bl - blb)
+
+
+def figures(offset, split):
+    if split <= 0:
+        raise MeasurementError(f"bitline split {split:.2f} mV is not positive")
+    return {"offset_mv": offset, "split_mv": split, "offset_per_split": offset / split}
+
+
+def print_figures(values, stream=None):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", file=stream or sys.stdout)

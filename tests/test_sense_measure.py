@@ -1,0 +1,179 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import sense_measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+class FakeSession:
+    """Answers measures from a comparator with a known offset."""
+
+    def __init__(self, offset_mv, vdd=1.2):
+        self.offset_mv = offset_mv
+        self.vdd = vdd
+        self.dv_mv = None
+        self.pending = []
+
+    def run(self, line):
+        if line.startswith("alterparam dv="):
+            self.dv_mv = 1e3 * float(line.split("=")[1])
+        elif line.startswith("tran"):
+            high = self.dv_mv > self.offset_mv
+            self.pending = [self.vdd if high else 0.0, 0.0 if high else self.vdd, self.vdd if high else 0.0]
+        return ""
+
+    def measure(self, expression):
+        return self.pending.pop(0)
+
+
+class ListSession:
+    def __init__(self, values):
+        self.values = list(values)
+        self.expressions = []
+
+    def measure(self, expression):
+        self.expressions.append(expression)
+        return self.values.pop(0)
+
+
+# parsing
+
+def test_parse_measure_reads_values():
+    text = (CASES / "sense_measure_ok.log").read_text()
+    assert sense_measure.parse_measure(text, "m1") == pytest.approx(1.199997)
+    assert sense_measure.parse_measure(text, "m2") == pytest.approx(-3.623304e-6)
+    assert sense_measure.parse_measure(text, "m12") == pytest.approx(16.07826e-9)
+
+
+def test_parse_measure_failed_raises():
+    text = (CASES / "sense_measure_failed.log").read_text()
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.parse_measure(text, "m1")
+
+
+def test_parse_measure_missing_raises():
+    text = (CASES / "sense_measure_ok.log").read_text()
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.parse_measure(text, "m3")
+
+
+@pytest.mark.parametrize("name", ["m1", "m2", "m3"])
+def test_parse_measure_garbled_raises(name):
+    text = (CASES / "sense_measure_garbled.log").read_text()
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.parse_measure(text, name)
+
+
+def test_check_output_flags_errors():
+    with pytest.raises(sense_measure.SimulationError):
+        sense_measure.check_output((CASES / "sense_measure_failed.log").read_text())
+    with pytest.raises(sense_measure.SimulationError):
+        sense_measure.check_output("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    sense_measure.check_output((CASES / "sense_measure_ok.log").read_text())
+
+
+# decision and bisection
+
+def test_decision_both_ways():
+    assert sense_measure.decision(1.2, 0.0, 1.2, 1.2) is True
+    assert sense_measure.decision(0.0, 1.2, 0.0, 1.2) is False
+
+
+def test_decision_unresolved_raises():
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.decision(0.7, 0.5, 1.2, 1.2)
+
+
+def test_decision_latch_disagreeing_raises():
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.decision(1.2, 0.0, 0.0, 1.2)
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.decision(0.0, 1.2, 0.6, 1.2)
+
+
+@pytest.mark.parametrize("threshold", [3.7, -2.1, 0.0, 41.3])
+def test_bisect_finds_threshold(threshold):
+    found = sense_measure.bisect(lambda x: x > threshold, -60.0, 60.0, 14)
+    assert found == pytest.approx(threshold, abs=0.01)
+
+
+def test_bisect_either_polarity():
+    found = sense_measure.bisect(lambda x: x < 5.5, -60.0, 60.0, 14)
+    assert found == pytest.approx(5.5, abs=0.01)
+
+
+def test_bisect_without_change_raises():
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.bisect(lambda x: True, -60.0, 60.0, 10)
+    with pytest.raises(ValueError):
+        sense_measure.bisect(lambda x: x > 0, 60.0, -60.0, 10)
+
+
+@pytest.mark.parametrize("offset", [4.2, -7.9])
+def test_offset_from_session(offset):
+    found = sense_measure.offset_mv(FakeSession(offset), 1.2, 4.0, steps=12)
+    assert found == pytest.approx(offset, abs=0.05)
+
+
+def test_offset_out_of_range_raises():
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.offset_mv(FakeSession(75.0), 1.2, 4.0)
+
+
+# split and figures
+
+def test_split_sign_and_unit():
+    session = ListSession([16.1e-9, 1.10, 0.95])
+    assert sense_measure.split_mv(session, 1.2, 15.0) == pytest.approx(150.0)
+    assert "from=15n" in session.expressions[0] and "rise=1" in session.expressions[0]
+    assert "at=1.610000e-08" in session.expressions[1]
+    assert sense_measure.split_mv(ListSession([16.1e-9, 0.95, 1.10]), 1.2, 15.0) == pytest.approx(-150.0)
+
+
+def test_figures_ratio():
+    values = sense_measure.figures(-6.0, 120.0)
+    assert values == {"offset_mv": -6.0, "split_mv": 120.0, "offset_per_split": pytest.approx(-0.05)}
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.figures(5.0, -120.0)
+
+
+def test_print_figures(capsys):
+    sense_measure.print_figures({"offset_mv": -6.25, "split_mv": 120.0})
+    assert capsys.readouterr().out == "offset_mv = -6.25\nsplit_mv = 120\n"
+
+
+# ngspice session
+
+def test_session_keeps_state_across_alterparam(tmp_path):
+    session = sense_measure.Session(str(CASES / "sense_rc.sp"), tmp_path / "session.log")
+    try:
+        session.run("tran 1p 2n")
+        first = session.measure("find v(output) at=1n")
+        session.run("alterparam resistance=2k")
+        session.run("reset")
+        session.run("tran 1p 2n")
+        second = session.measure("find v(output) at=1n")
+    finally:
+        session.close()
+    assert first == pytest.approx(1 - 2.718281828 ** -1, abs=0.01)
+    assert second == pytest.approx(1 - 2.718281828 ** -0.5, abs=0.01)
+
+
+def test_session_missing_deck_raises(tmp_path):
+    with pytest.raises(sense_measure.SimulationError):
+        sense_measure.Session(str(tmp_path / "missing.sp"), tmp_path / "session.log")
+
+
+def test_session_failed_measure_raises(tmp_path):
+    session = sense_measure.Session(str(CASES / "sense_rc.sp"), tmp_path / "session.log")
+    try:
+        session.run("tran 1p 2n")
+        with pytest.raises((sense_measure.MeasurementError, sense_measure.SimulationError)):
+            session.measure("find v(output) at=5n")
+    finally:
+        session.close()

@@ -1,0 +1,88 @@
+# MAETRIM
+
+MAETRIM is a 16-word by 16-bit single-port 6T SRAM hard macro on IHP SG13G2,
+built from sg13_lv devices only, for a duty-cycled microcontroller. It reads and
+writes in one cycle of an outside clock, keeps its contents on a 0.7 V retention
+rail in sleep, and carries a delay monitor that lets a tester find, die by die,
+the lowest supply at which the macro still meets its clock. The main figure is
+clock-to-data read access within 5 ns at 1.08 V, slow corner.
+
+The monitor is a critical-path replica: a delay synthesizer copies the read path
+from the address register to the sense-amplifier latch, a padding line of
+stacked-device inverters (length set by the static PAD pins) brings the
+synthesized delay near the clock period at the lowest safe supply, and a
+16-stage inverter gauge with a latch per stage captures at the next clock edge
+how many stages of slack remain. A trim controller (SystemVerilog, beside the
+macro) steps a tester-driven supply down from 1.32 V in 50 mV steps until the
+gauge reads fewer stages than a guard count, then steps back up once.
+
+```
+   A[3:0] CE WE D[15:0]   CLK        SLEEP                 TRIM PAD[3:0]
+        |                  |            |                        |
+  +-----v------------------v--+  +------v----------------+  +-----v-------------+
+  | input registers, timing   |  | header, array switch, |  | synthesizer,      |
+  | (VDDP, gated)             |  | retention switch,     |  | padding line,     |
+  +--+------------+---------+-+  | wake synchronizer,    |  | 16-stage gauge    |
+     |            |         |    | isolation (VDD)       |  +-----+-------------+
+  +--v--------+   |    +----v---------------+  +---------+        |
+  | predecode |   |    | replica word line, |            |     GAUGE[15:0]
+  | NAND3 rows|   |    | trip, SAE driver   |            |
+  | WL drivers|   |    +----+---------------+            |
+  +--+--------+   |         |                            |
+     | WL[15:0]   |   +-----v----------------------------v-----+
+     +------------|-->| core: 16 x 16 cells | dummy | replica  |
+                  |   | (VDDA)                                  |
+                  |   +--+--------------------------------------+
+                  |      | BL/BLB[15:0]
+                  |   +--v----------------------------------------+
+                  +-->| precharge, write drivers, StrongARM sense |
+                      | amplifiers, set-reset latches, Q drivers  |
+                      +--+----------------------------------------+
+                         v Q[15:0]
+```
+
+## Results
+
+Every figure below names the run that made it. "Schematic" means the
+schematic netlists with estimated wire loads on the core; no figure comes from
+an extracted layout yet, and the real-number model is not built yet.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Building and checking
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
+ngspice 45, xschem, Icarus Verilog and `signoff`. `signoff` is the project's
+sign-off tool: it runs the benches at every corner and holds each figure to the
+specification's limits in `signoff/maetrim.limits.toml`. Only its last line
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
+on the pending list.
+
+```
+make setup    # checks the tools and the kit, installs pytest
+make check    # builds everything, runs the tests and signoff run on each configuration
+```
+
+`.ci/run` runs these two commands on a fresh clone. A single bench at one
+corner is run while designing with
+`signoff sim signoff/maetrim.toml pattern --corner tt`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem schematics of the leaf cells, each device with the reason for its size |
+| spice/ | hand-written subcircuits above the leaf cells: core, array loads, decoder, timing, column, power, monitor, top level; `pad.sp` holds the characterized PAD code |
+| rtl/ | the trim controller |
+| benches/ | ngspice decks and command benches |
+| scripts/ | stimulus generation and the measurements on bench output |
+| tests/ | pytest tests of the measurement code and the controller |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, design failures |
+
+## Notes
+
+NOTES

@@ -9,7 +9,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR_PATTERNS = (
     re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
     re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
+    # a singular matrix that gmin stepping resolves is only a warning; a failed stepping is not
+    re.compile(r"stepping failed", re.IGNORECASE),
+    re.compile(r"operating point failed|op failed", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"unknown (?:subckt|model|parameter)", re.IGNORECASE),

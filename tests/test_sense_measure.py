@@ -79,6 +79,15 @@ def test_check_output_flags_errors():
 
 # decision and bisection
 
+def test_check_output_recovered_singular_matrix_passes():
+    recovered = ("Warning: singular matrix:  check node n.x1\n\nNote: Starting dynamic gmin stepping\n"
+                 "Note: Dynamic gmin stepping completed\n")
+    sense_measure.check_output(recovered)
+    with pytest.raises(sense_measure.SimulationError):
+        sense_measure.check_output(recovered.replace("completed", "failed").replace("Dynamic gmin stepping failed",
+                                                                                     "gmin stepping failed"))
+
+
 def test_decision_both_ways():
     assert sense_measure.decision(1.2, 0.0, 1.2, 1.2) is True
     assert sense_measure.decision(0.0, 1.2, 0.0, 1.2) is False

@@ -64,8 +64,9 @@ First review
        accepted clock edge and leave the input registers metastable.
      - The reset and the word line clamps are released by a two-flop
        synchronizer on CLK (see also R1).
-     - pattern bench (wake_ns); the wake block bench with a sweep of SLEEP
-       phase and supply is not built yet.
+     - pattern bench (wake_ns); wake bench, which sweeps SLEEP across the
+       clock period and finely across the sampling edge at 0.90 and 1.32 V
+       (project rows wake_release_edges, wake_access_margin, wake_vddp_ready).
    * - 6
      - major
      - Without a discharge path VDDP stays near the supply through a short
@@ -122,8 +123,9 @@ Second review
      - The first access is accepted at the fourth rising edge after SLEEP
        falls, and CE must stay 0 until then. The worst wake is about 40 ns
        plus one access at 100 MHz.
-     - pattern bench sequence (stimulus.py); the SLEEP phase sweep of the
-       wake block bench is still to be built (signoff/pending).
+     - pattern bench sequence (stimulus.py); wake bench: at most three edges
+       to the release over the sweep, and the release at least 2 ns ahead of
+       the fourth edge.
    * - R2
      - major
      - A die trimmed once at one temperature runs at the other end of the

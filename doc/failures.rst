@@ -61,7 +61,14 @@ The specification's limit is 3 pJ for a 16-bit read at tt, 1.2 V, 27 C.
    split. 2.99 pJ without them. The split at SAE is about 0.75 V at tt, so the
    capacitors were removed and the offset sigma (about 38 mV without them) is
    held against that larger split by the sense row. The access device went
-   down to the minimum 0.15 um to slow the bitlines further.
+   down to the minimum 0.15 um, which barely slowed the bitlines: a minimum
+   lv access device in series with the pull-down still draws close to 90 uA.
+4. 2.99 pJ, with 1.0 pJ in the sense amplifiers. Removing the inner reset
+   devices of the StrongARM gave 2.87 pJ. Shrinking the precharge devices as
+   well raised it to 3.08 pJ, so the precharge stayed as it was. A stronger
+   word line kill (16-unit enable driver, 2 um driver pull-down) gave 3.03 pJ
+   and was dropped too. The energy row is met at 2.87 pJ (signoff sim energy
+   at tt), with little margin.
 
 Sense amplifier offset
 ----------------------
@@ -81,3 +88,19 @@ The first mt_qiso (a NAND and an inverter) leaked 11.7 nA at ff, 85 C, mostly
 through its off output PMOS, which with 32 drivers is over the always-on share
 of the sleep budget. It is now a NOR stage with stacked pull-ups that are both
 off in sleep, 7.0 nA.
+
+Delay monitor
+-------------
+
+The first block bench measured from time zero and caught edges of the padding
+line settling after the ``uic`` start, which gave negative delays; it now
+measures the third launch. The synthesizer's word line first stayed high for
+the whole measurement cycle, so its 16 load cells drew read current (330 uA at
+ss, 1.02 V); the replica bitline now cuts it, as in the macro (65 uA). At ff
+the step over span was only 1.03 to 1.08 with gauge stages of 0.4/0.8 um;
+stages of 1/2 um behind a buffer raised it to 1.21 to 1.27. The gauge showed
+thermometer bubbles in mid-range, because weak PMOS taps and a latch clock that
+closed a stage before it opened let even bits sample early; the taps went
+back to 2:1, the storage node carries only the keeper, and OPEN now falls a
+stage before SHUT rises. A sweep of arrival time in 25 ps steps at ss, tt and
+ff then showed no bubble.

@@ -3,6 +3,7 @@
 import os
 import sys
 
+import characterized
 import stimulus
 from waveforms import WaveformError, load, print_figure
 
@@ -31,6 +32,18 @@ def read_word(waves, when, vdd):
         else:
             bits.append(None)
     return bits
+
+
+def gauge_reading(waves, when, vdd):
+    """GAUGE at the pins as a stage count, or None unless it is a thermometer code."""
+    bits = []
+    for bit in range(stimulus.BITS):
+        level = waves.at(f"v(g{bit})", when)
+        bits.append(1 if level >= HIGH * vdd else 0 if level <= LOW * vdd else None)
+    if None in bits:
+        return None
+    count = sum(bits)
+    return count if bits == [1] * count + [0] * (stimulus.BITS - count) else None
 
 
 def bit_errors(bits, expected):
@@ -95,6 +108,14 @@ def measure(waves, seq):
     # the ammeters read positive for current into the macro
     current = waves.mean("i(vidd)", start, stop) + waves.mean("i(viret)", start, stop)
     figures["sleep_ua"] = current * 1e6
+
+    # the supply stays at or above the trimmed one here, so the gauge must read at least the guard
+    trim_cycles = [k for k, c in enumerate(seq) if c.phase == "trim"]
+    if trim_cycles:
+        count = gauge_reading(waves, sample_time(trim_cycles[-1], period), vdd)
+        guard = characterized.parameters()["guard_count"]
+        figures["gauge_count"] = -1 if count is None else count
+        figures["gauge_errors"] = 0 if count is not None and count >= guard else 1
 
     if first_retention is not None and first_retention[2] == 0 and vddp <= VDDP_COLLAPSED_V:
         index, expected, _ = first_retention

@@ -62,6 +62,9 @@ def pattern_sequence():
     seq += [Cycle(ce=1, we=1, address=w, data=checkerboard(w, True), phase="write") for w in range(WORDS)]
     seq += [Cycle(ce=1, address=w, phase="read") for w in range(WORDS)]
     seq += idle(1)
+    # two monitor measurements read at the GAUGE pins, the second judged
+    seq += [Cycle(trim=1, phase="trim") for _ in range(4)]
+    seq += idle(1)
     return seq
 
 

@@ -8,11 +8,12 @@ PERIOD = 10e-9
 VDD = 1.2
 ACCESS = 2e-9
 COLUMNS = ([f"v(q{b})" for b in range(16)]
-           + ["v(xdut.vddp)", "v(xdut.vdda)", "v(vret)", "i(vidd)", "i(viret)", "v(periodmark)", "v(supplymark)"])
+           + ["v(xdut.vddp)", "v(xdut.vdda)", "v(vret)", "i(vidd)", "i(viret)", "v(periodmark)", "v(supplymark)"]
+           + [f"v(g{b})" for b in range(16)])
 
 
 def synthetic_run(path, flip=None, late_bit=None, vdda_sleep=0.7, vddp_sleep=0.0,
-                  idd=1.0e-6, iret=0.5e-6, wrong_retention=False):
+                  idd=1.0e-6, iret=0.5e-6, wrong_retention=False, gauge=0xFFFF):
     """A run where each read's Q settles ACCESS after its edge, with one bit optionally wrong."""
     seq = stimulus.pattern_sequence()
     words = {}
@@ -39,8 +40,9 @@ def synthetic_run(path, flip=None, late_bit=None, vdda_sleep=0.7, vddp_sleep=0.0
         changes = [k for k in range(len(seq)) if (k + stimulus.SLEEP_PHASE) * PERIOD <= t]
         asleep = seq[changes[-1] if changes else 0].sleep
         q = [VDD * ((current >> b) & 1) for b in range(16)]
+        g = [VDD * ((gauge >> b) & 1) for b in range(16)]
         rows.append([t] + q + [vddp_sleep if asleep else VDD, vdda_sleep if asleep else VDD, 0.7,
-                               idd, iret, 10.0, VDD])
+                               idd, iret, 10.0, VDD] + g)
     with open(path, "w") as handle:
         handle.write(" ".join(["time"] + COLUMNS) + "\n")
         for row in rows:
@@ -62,6 +64,16 @@ def test_clean_run(tmp_path):
     first = next(r for r in stimulus.expected_reads(stimulus.pattern_sequence()) if r[1] == "retention")
     expected_wake = (stimulus.edge_time(first[0], PERIOD) + ACCESS - falls[-1]) * 1e9
     assert figures["wake_ns"] == pytest.approx(expected_wake, abs=0.15)
+
+
+@pytest.mark.parametrize("gauge, count, errors", [(0xFFFF, 16, 0), (0x001F, 5, 0), (0x0007, 3, 1),
+                                                  (0xF800, -1, 1), (0x0000, 0, 1), (0x00F7, -1, 1)])
+def test_gauge_at_the_pins(tmp_path, gauge, count, errors):
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path, gauge=gauge)
+    figures = measure(path)
+    assert figures["gauge_count"] == count
+    assert figures["gauge_errors"] == errors
 
 
 def test_one_flipped_bit_is_one_error(tmp_path):

@@ -18,12 +18,19 @@ Time step too small at power-up
 -------------------------------
 
 The first decks stopped with "timestep too small" near 2 ns, while the supply
-ramped through about 0.5 V and every latch in the macro resolved at once, and
-once at 24 ns during the wake in-rush. Changes of gmin, trtol, itl4, maxord,
-the ramp and the maximum step moved or hid the failure without removing it.
-Gear with reltol=1e-4 ran every case tried, at about three times the cost, and
-is now in every macro deck. The bench supplies also gained 100 pF of board
-decoupling behind their package resistance, with an ammeter at each macro pin.
+ramped through about 0.5 V, once at 24 ns during the wake in-rush, and at ss,
+0.9 V, -20 C at 84 ns, where the reset is released. Changes of gmin, trtol,
+itl4, maxord, the decoupling, the ramp and the maximum step only moved the
+failure, and reltol=1e-4 cured the first cases at three times the cost but not
+the last. Saving every node of the last case showed the cause: all 288 array
+cells still sat near their metastable point (Q about 0.39 V, QB about 0.45 V),
+because identical cells started together from 0 V drift apart only very
+slowly when cold, and the solver stalled as they finally resolved at once. In
+silicon their mismatch settles them at once. The stimulus now gives every
+storage node pair of the array, the set-reset latches and the gauge latches a
+seeded random 0.2 V start on one side, and the bench supplies gained 100 pF of
+board decoupling behind their package resistance, with an ammeter at each
+macro pin.
 
 Bench drove the stimulus sources from the buffers
 -------------------------------------------------

@@ -5,19 +5,9 @@ import re
 import subprocess
 import sys
 
+import ngspice_log
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR_PATTERNS = (
-    re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    # a singular matrix that gmin stepping resolves is only a warning; a failed stepping is not
-    re.compile(r"stepping failed", re.IGNORECASE),
-    re.compile(r"operating point failed|op failed", re.IGNORECASE),
-    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
-    re.compile(r"no such vector", re.IGNORECASE),
-    re.compile(r"unknown (?:subckt|model|parameter)", re.IGNORECASE),
-    re.compile(r"no such file or directory", re.IGNORECASE),
-    re.compile(r"aren't any circuits loaded", re.IGNORECASE),
-)
 MARKER = "@@sense_measure_done"
 
 
@@ -30,11 +20,9 @@ class MeasurementError(RuntimeError):
 
 
 def check_output(text):
-    for pattern in ERROR_PATTERNS:
-        match = pattern.search(text)
-        if match:
-            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
-            raise SimulationError(f"ngspice reported: {line.strip()}")
+    found = ngspice_log.failures(text)
+    if found:
+        raise SimulationError(f"ngspice reported: {found[0]}")
 
 
 def parse_measure(text, name):
@@ -126,7 +114,7 @@ class Session:
             self.process.stdin.close()
         except BrokenPipeError:
             pass
-        self.process.wait(timeout=60)
+        self.process.wait()
         self.log.close()
 
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by readers who had only the
-specification and the plan. Each finding below is a case that fails as the plan
-stood, worked through by hand. A second reading of the plan added cases R1 to
-R5. Every fix went into the design without easing a limit.
+The MAETRIM architecture was reviewed against the specification before any
+circuit work. Each finding below is a case that fails as the architecture
+stood, worked through by hand. A second reading added cases R1 to R5. Every fix
+went into the design without easing a limit.
 
 First review
 ------------
@@ -22,7 +22,7 @@ First review
      - critical
      - A trim bench that runs two whole-macro searches and two checkerboards
        at one corner needs about 240 macro cycles, well past the 30-minute
-       limit of one run at the cycle cost the plan assumed.
+       limit of one run at the cycle cost first assumed.
      - The search runs on the synthesizer, padding line and gauge alone, with
        the controller RTL in the loop. One pattern run at the trimmed supply
        follows. The runs below the trimmed supply moved to the lowest bench,

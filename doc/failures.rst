@@ -7,7 +7,8 @@ at a missed limit are numbered under that limit.
 Simulation cost of a macro cycle
 --------------------------------
 
-The plan assumed 20 CPU-seconds for a 100 MHz cycle of the whole macro. The
+The MAETRIM architecture (Verification plan) budgeted 20 CPU-seconds for a
+100 MHz cycle of the whole macro. The
 pattern deck at tt (98 cycles, KLU, gear, a 1 ns maximum step and only the
 measured nodes saved) took 237 CPU-seconds with the default reltol, about 2.4 s
 a cycle including the 7 s it takes to read the netlist. With reltol=1e-4,
@@ -111,3 +112,35 @@ closed a stage before it opened let even bits sample early; the taps went
 back to 2:1, the storage node carries only the keeper, and OPEN now falls a
 stage before SHUT rises. A sweep of arrival time in 25 ps steps at ss, tt and
 ff then showed no bubble.
+
+Trim search
+-----------
+
+An XSPICE analog-to-digital bridge with its low threshold under its high one
+passed a slow clock edge through X for 8 ps, which the controller took as two
+rising edges, so it judged after two cycles; the bridges now use one 0.45 V
+threshold. TRIM gates the monitor's clock, so TRIM rising during a rising edge
+of CLK glitched that clock and raced the release of the monitor's clear;
+TRIM now moves only on falling edges and drops a cycle before each new
+supply request. With the decks' first options the search stopped on
+"timestep too small"; it runs with gear, reltol=1e-4 and a 100 ps step limit,
+because looser settings moved the gauge edge by 1.5 to 4%. Once TRIM moved to
+the falling edge the measurement read the judged capture a cycle late, and the
+polarity of the launched edge at the gauge entry changed between monitor
+versions; the measurement now takes the falling edge before the controller's
+deciding edge, reads the polarity from a capture that counted stages, and
+ignores the reset edge.
+
+Monitor step over span at ff
+----------------------------
+
+The project's own row asks that one 50 mV step near the lock moves the
+synthesized edge by at least 1.2 times the 16-stage span, at every corner.
+
+1. 1.03 to 1.08 at ff in the monitor block bench, with gauge stages of
+   0.4/0.8 um. Fix: stages of 1/2 um behind a buffer, which gave 1.21 to 1.27
+   in the block bench.
+2. 1.08 at ff in the trim bench (signoff run of the whole configuration),
+   which takes the step between codes 7 and 8 (0.97 and 0.92 V) because ff ends
+   at the 0.90 V floor with no lock near, and divides by the larger of the two
+   spans. The row stays in signoff/pending.

@@ -88,15 +88,16 @@ corner is run while designing with
 - Simulation cost. A 100 MHz cycle of the whole macro costs about 7 CPU-seconds
   with the decks' options (KLU, gear, reltol=1e-4, a 1 ns maximum step, only the
   measured nodes saved), so a pattern run of 103 cycles takes 10 to 13 minutes
-  of one core. The plan had assumed 20 s a cycle. The tight reltol is needed to
+  of one core, against the 20 s a cycle budgeted in the MAETRIM architecture
+  (Verification plan). The tight reltol is needed to
   carry the power-up of the latches through the supply ramp; see
   doc/failures.rst.
 - The first access after SLEEP falls is accepted at the fourth rising edge of
-  CLK, one more than the plan first gave, because SLEEP can fall inside the
+  CLK, one more than the architecture first gave, because SLEEP can fall inside the
   first synchronizer flop's window. CE must be 0 from before SLEEP rises until
   then.
 - The bitline split at sense enable is about 0.75 V at tt, far above the 100 to
-  150 mV the plan aimed for: a minimum lv access device still slews the
+  150 mV that the architecture aimed for: a minimum lv access device still slews the
   bitline at close to 3 V/ns, and the path from the replica trip to SAE takes
   about 250 ps. The sense amplifier therefore does without offset-trimming
   capacitors (offset sigma about 17 mV), which keeps the read energy under its

@@ -144,3 +144,18 @@ synthesized edge by at least 1.2 times the 16-stage span, at every corner.
    which takes the step between codes 7 and 8 (0.97 and 0.92 V) because ff ends
    at the 0.90 V floor with no lock near, and divides by the larger of the two
    spans. The row stays in signoff/pending.
+
+Latches without a reset at wake
+-------------------------------
+
+The trim bench's pattern run at tt, at the trimmed 0.90 V, stopped with
+"timestep too small" at 32 ns, after VDDP had powered up from 0 V and before
+the reset was released. The same happened to the ss pattern at 0.90 V and
+50 MHz (the stretch row) during its monitor measurement. The seeded power-up
+state covers the start of a run only. At every wake the periphery powers up
+from 0 V again, and the set-reset latches behind the sense amplifiers, the
+sense amplifiers themselves (SAE is not held low under reset) and the gauge
+latches have no reset, so each group of identical latches comes up together
+near its metastable point, as the array did. The fix is a reset on each of
+them from the wake reset, which also gives Q and GAUGE a defined state after
+wake. It is not built yet, and trim_function at tt stays in signoff/pending.

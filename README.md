@@ -47,7 +47,42 @@ Every figure below names the run that made it. "Schematic" means the
 schematic netlists with estimated wire loads on the core; no figure comes from
 an extracted layout yet, and the real-number model is not built yet.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/maetrim.toml` on the commit that carries
+this table, all on the schematic.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical: checkerboard and inverse at 100 MHz | 0 bits | 0 | tt | met |
+| function: the same at every corner | 0 bits | 0 | tt, ss, ff, sf, fs | met on the schematic; the row asks for the extracted array |
+| retention at 0.7 V | 0 bits | 0 | every corner | met |
+| sleep_leakage | 2 uA | 1.15 uA | ff, 85 C | met |
+| wake, sleep release to first correct read | 50 ns | 39.6 ns | ss, -20 C | met |
+| access, clock to data | 5 ns | 2.37 ns | ss, 85 C (2.36 ns at -20 C) | met on the schematic; the row asks for extraction |
+| sense_margin, offset sigma over split | 0.1666 | 0.024 | ff (20 samples a corner) | met |
+| trim_single_code | 1 | 1 | ss, ff, sf, fs | voided at tt, where the pattern after the search stops (signoff/pending) |
+| trim_function at the trimmed supply | 0 bits | 0 | ss (1.02 V), ff, sf, fs (0.90 V) | not measured at tt (doc/failures.rst, latches without a reset at wake) |
+| read_energy | 3 pJ | 2.87 pJ | tt | met |
+| model_access | 10% | | | the model is not built yet |
+| controller bench, reset, flow | | | | not built yet |
+| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured (same cause as trim_function) |
+| trim_near_lowest (stretch) | 50 mV | 100 mV | ss, tt, ff | missed: the pattern still passes 100 mV under the trimmed supply |
+
+The project adds rows of its own:
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| vddp_collapsed, VDDP before wake | 100 mV | 0.63 mV | ff | met |
+| vdda_on_vret, VDDA against VRET before wake | 20 mV | 1.09 mV | ff | met |
+| gauge_at_pins, thermometer code at or above the guard | 0 | 0 (16 stages) | every corner | met |
+| wake_release_edges over the SLEEP phase sweep | 3 | 3 | 0.90 and 1.32 V | met |
+| wake_access_margin before the fourth edge | 2 ns | 8.75 ns | ss, 0.90 V | met |
+| wake_vddp_ready at the release | 95% | 99.99% | every corner | met |
+| trim_step_over_span | 1.2 | 1.08 | ff | missed, in signoff/pending; voided at tt |
+| trim_count_monotonic | 0 | 0 | ss, ff, sf, fs | voided at tt |
+| trim_locks_above_floor | 1 | 1 (code 6, 1.02 V) | ss | met |
+
+The trim search costs about 8 CPU-minutes a corner, and the whole run took
+CIWALL minutes of wall time on 8 cores.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.

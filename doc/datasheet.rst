@@ -134,4 +134,42 @@ gives up with fail if an acknowledge does not arrive within 2^20 cycles
 Figures
 -------
 
-FIGURES
+Every figure is from the schematic netlists with estimated wire loads on the
+core, simulated by ``signoff run signoff/maetrim.toml``. None comes from an
+extracted layout or from the real-number model yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+   * - Read access, clock to Q
+     - 5 ns
+     - 2.37 ns
+     - ss, 1.08 V, 85 C
+   * - Read energy, 16 bits, gauge off
+     - 3 pJ
+     - 2.87 pJ
+     - tt, 1.2 V, 27 C
+   * - Sleep current, VDD and VRET
+     - 2 uA
+     - 1.15 uA
+     - ff, 1.32 V, 85 C
+   * - Wake, SLEEP falling to first correct read
+     - 50 ns
+     - 39.6 ns
+     - ss, 1.08 V, -20 C
+   * - Sense offset sigma over split
+     - 0.1666
+     - 0.024
+     - ff, 20 samples
+   * - Trimmed supply
+     -
+     - code 6 (1.02 V)
+     - ss; tt, ff, sf and fs end at code 9 (0.90 V)
+
+The checkerboard and its inverse, the retention after sleep and the gauge
+reading at the pins give no error at any of the five corners.

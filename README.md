@@ -43,12 +43,10 @@ gauge reads fewer stages than a guard count, then steps back up once.
 
 ## Results
 
-Every figure below names the run that made it. "Schematic" means the
-schematic netlists with estimated wire loads on the core; no figure comes from
-an extracted layout yet, and the real-number model is not built yet.
-
-Figures from `signoff run signoff/maetrim.toml` on the commit that carries
-this table, all on the schematic.
+Every figure below comes from `signoff run signoff/maetrim.toml`, run whole on
+the commit that carries this table. All of them are on the schematic netlists
+with estimated wire loads on the core: no figure comes from an extracted layout
+yet, and the real-number model is not built yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -65,7 +63,7 @@ this table, all on the schematic.
 | model_access | 10% | | | the model is not built yet |
 | controller bench, reset, flow | | | | not built yet |
 | low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured (same cause as trim_function) |
-| trim_near_lowest (stretch) | 50 mV | 100 mV | ss, tt, ff | missed: the pattern still passes 100 mV under the trimmed supply |
+| trim_near_lowest (stretch) | 50 mV | 100 mV | every corner | missed: the pattern still passes 100 mV under the trimmed supply |
 
 The project adds rows of its own:
 
@@ -82,7 +80,7 @@ The project adds rows of its own:
 | trim_locks_above_floor | 1 | 1 (code 6, 1.02 V) | ss | met |
 
 The trim search costs about 8 CPU-minutes a corner, and the whole run took
-CIWALL minutes of wall time on 8 cores.
+53 minutes of wall time on 8 cores (.ci/run on a clean clone, set-up, build, tests and the whole signoff run).
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -116,17 +114,17 @@ corner is run while designing with
 | scripts/ | stimulus generation and the measurements on bench output |
 | tests/ | pytest tests of the measurement code and the controller |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, datasheet |
 
 ## Notes
 
-- Simulation cost. A 100 MHz cycle of the whole macro costs about 7 CPU-seconds
-  with the decks' options (KLU, gear, reltol=1e-4, a 1 ns maximum step, only the
-  measured nodes saved), so a pattern run of 103 cycles takes 10 to 13 minutes
-  of one core, against the 20 s a cycle budgeted in the MAETRIM architecture
-  (Verification plan). The tight reltol is needed to
-  carry the power-up of the latches through the supply ramp; see
-  doc/failures.rst.
+- Simulation cost. A 100 MHz cycle of the whole macro costs about 7 to 8
+  CPU-seconds with the decks' options (KLU, gear, reltol=1e-4, a 1 ns maximum
+  step, only the measured nodes saved), against the 20 s a cycle budgeted in
+  the MAETRIM architecture (Verification plan). A pattern run of 104 cycles
+  took 14 to 16 minutes in the whole signoff run, with every core busy, and a
+  trim run (two searches side by side, then a pattern) 19 to 22 minutes. The
+  tight reltol is needed to carry the wake in-rush; see doc/failures.rst.
 - The first access after SLEEP falls is accepted at the fourth rising edge of
   CLK, one more than the architecture first gave, because SLEEP can fall inside the
   first synchronizer flop's window. CE must be 0 from before SLEEP rises until

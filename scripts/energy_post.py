@@ -4,17 +4,11 @@ import os
 import sys
 
 import stimulus
-from pattern_post import sample_time
+from pattern_post import read_word, sample_time
 from waveforms import WaveformError, load, print_figure
 
-
-def read_word_two(waves, when, vdd):
-    """Only Q0 and Q15 are saved in this run; they stand for the word."""
-    result = {}
-    for bit in (0, 15):
-        level = waves.at(f"v(q{bit})", when)
-        result[bit] = 1 if level >= 0.7 * vdd else 0 if level <= 0.3 * vdd else None
-    return result
+# Only Q0 and Q15 are saved in this run; they stand for the word.
+SAVED_BITS = (0, 15)
 
 
 def measure(waves, seq):
@@ -24,8 +18,8 @@ def measure(waves, seq):
     if len(reads) < 2:
         raise ValueError("the sequence has fewer than two energy reads")
     for index, _, _, expected in reads:
-        bits = read_word_two(waves, sample_time(index, period), vdd)
-        for bit, value in bits.items():
+        levels = read_word(waves, sample_time(index, period), vdd, SAVED_BITS)
+        for bit, value in zip(SAVED_BITS, levels):
             if value != (expected >> bit) & 1:
                 raise ValueError(f"cycle {index}: Q{bit} did not toggle as the energy run needs")
     start = stimulus.edge_time(reads[0][0], period)

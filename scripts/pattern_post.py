@@ -20,26 +20,23 @@ def q_name(bit):
     return f"v(q{bit})"
 
 
-def read_word(waves, when, vdd):
-    """Bits of Q at a time: 1, 0 or None where the level is undecided."""
-    bits = []
-    for bit in range(stimulus.BITS):
-        level = waves.at(q_name(bit), when)
-        if level >= HIGH * vdd:
-            bits.append(1)
-        elif level <= LOW * vdd:
-            bits.append(0)
-        else:
-            bits.append(None)
-    return bits
+def logic_level(level, vdd):
+    """1, 0, or None where the level is undecided."""
+    if level >= HIGH * vdd:
+        return 1
+    if level <= LOW * vdd:
+        return 0
+    return None
+
+
+def read_word(waves, when, vdd, bits=range(stimulus.BITS), node="q"):
+    """Levels of the named output bits at a time, as logic_level gives them."""
+    return [logic_level(waves.at(f"v({node}{bit})", when), vdd) for bit in bits]
 
 
 def gauge_reading(waves, when, vdd):
     """GAUGE at the pins as a stage count, or None unless it is a thermometer code."""
-    bits = []
-    for bit in range(stimulus.BITS):
-        level = waves.at(f"v(g{bit})", when)
-        bits.append(1 if level >= HIGH * vdd else 0 if level <= LOW * vdd else None)
+    bits = read_word(waves, when, vdd, node="g")
     if None in bits:
         return None
     count = sum(bits)

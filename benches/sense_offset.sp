@@ -22,7 +22,7 @@ vclock clock 0 pulse(0 {vdd} 200p 50p 50p 5n 10n)
 xbuffer sae clock vdd vss sg13g2_buf_2
 
 xsense sae bl blb outp outn vdd vss mt_strongarm
-xlatch outn outp q vdd vss mt_srlatch
+xlatch outn outp vdd q vdd vss mt_srlatch
 xload q_load q vdd vss sg13g2_inv_1
 
 .save v(outp) v(outn) v(q) v(sae)

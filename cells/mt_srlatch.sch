@@ -48,12 +48,25 @@ C {lab_pin.sym} 820 300 0 1 {name=l28 lab=VSS}
 T {series pair} 840 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l29 lab=NR}
-C {lab_pin.sym} 1220 330 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 1220 330 0 1 {name=l30 lab=NC}
 C {lab_pin.sym} 1180 300 0 0 {name=l31 lab=Q}
 C {lab_pin.sym} 1220 300 0 1 {name=l32 lab=VSS}
 T {series pair} 1240 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 20 630 0 1 {name=l34 lab=QB}
+C {lab_pin.sym} -20 600 0 0 {name=l35 lab=CLRB}
+C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VDD}
+T {clear side, as the reset side} 40 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l37 lab=NC}
+C {lab_pin.sym} 420 630 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 380 600 0 0 {name=l39 lab=CLRB}
+C {lab_pin.sym} 420 600 0 1 {name=l40 lab=VSS}
+T {third of the series stack; the stack only holds QB low, it never sets Q} 440 520 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=SB}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=RB}
-C {iopin.sym} -300 -160 0 0 {name=p3 lab=Q}
-C {iopin.sym} -300 -140 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -300 -120 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -300 -160 0 0 {name=p3 lab=CLRB}
+C {iopin.sym} -300 -140 0 0 {name=p4 lab=Q}
+C {iopin.sym} -300 -120 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}

@@ -35,8 +35,8 @@ Pins
      - write data
    * - Q[15:0]
      - out
-     - read data, held until the next read; 0 in sleep and until the reset is
-       released after wake
+     - read data, held until the next read; 0 in sleep, and 0 after wake
+       until the first read, since the reset clears the output latches
    * - SLEEP
      - in
      - asynchronous; 1 powers the periphery off and moves the array to VRET;

@@ -28,9 +28,11 @@ xwlenbuf WLENB WLEN VDD VSS mt_inv4
 xrwln WLEN WEQB RWLB VDD VSS mt_nand2
 xrwl RWLB CLAMP RWL VDD VSS mt_wldrv
 
-* replica bitline precharge, trip inverter and SAE driver
+* replica bitline precharge, trip gate and SAE driver. The trip gate is a NOR with the reset, whose
+* series pull-up matches an inverter of the first size: SAE is held low under reset, so that the sense
+* amplifiers stay precharged while VDDP rises at wake instead of firing on equal bitlines.
 xrpre PREB RBL RBL VDD mt_precharge
-xtrip RBL TRIP VDD VSS mt_inv1
+xtrip RBL RST TRIP VDD VSS mt_nor2
 xsaeb TRIP SAEB VDD VSS mt_inv4
 xsae SAEB SAE VDD VSS mt_inv16
 

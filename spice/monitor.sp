@@ -62,8 +62,8 @@ creplica REPLICA VSS 3f
 xprechargeb PHASEB PRECHARGEB VDDP VSS mt_inv4
 xprecharge PRECHARGEB REPLICA REPLICA VDDP mt_precharge
 
-* trip inverter and sense enable driver with the load of 16 columns
-xtrip REPLICA TRIP VDDP VSS mt_inv1
+* trip gate, held by the reset as in the macro, and sense enable driver with the load of 16 columns
+xtrip REPLICA RST TRIP VDDP VSS mt_nor2
 xsenseb TRIP SENSEB VDDP VSS mt_inv4
 xsense SENSEB SENSE VDDP VSS mt_inv16
 xsenseload SENSE VDDP VSS mt_saeload
@@ -76,7 +76,7 @@ xstrongarm SENSE VDDP SPLIT OUTP OUTN VDDP VSS mt_strongarm
 * output latch, cleared once the reset cycle has reset the StrongARM
 xkeepb OUTP PHASE KEEPB VDDP VSS mt_nand2
 xkeep KEEPB KEEP VDDP VSS mt_inv1
-xoutput OUTN KEEP READ VDDP VSS mt_srlatch
+xoutput OUTN KEEP VDDP READ VDDP VSS mt_srlatch
 xreadload READ READLOAD VDDP VSS mt_inv4
 
 * padding line: segments of 1, 2, 4 and 8 units, each bypassed when its PAD bit is 0

@@ -58,7 +58,7 @@ check: test signoff
 clean:
 	rm -rf build
 
-stimulus: build/stimulus/pattern.inc build/stimulus/access.inc build/stimulus/energy.inc
+stimulus: $(patsubst %,build/stimulus/%.inc,pattern function checkerboard access energy)
 
 build/stimulus/%.inc: scripts/stimulus.py
 	@mkdir -p build/stimulus

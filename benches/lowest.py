@@ -1,4 +1,4 @@
-"""Lowest bench: the trim search, then the pattern 50 and 100 mV below the trimmed supply."""
+"""Lowest bench: a trim search, then the checkerboard 50 mV, and where that passes 100 mV, below the trimmed supply."""
 
 import os
 import sys
@@ -14,20 +14,23 @@ STEPS_MV = (50, 100)
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    searches = trim_search.run_searches(folder, trim_search.macro_monitor())
+    # one search gives the trimmed supply; the trim bench checks that both start states agree on it
+    searches = trim_search.run_searches(folder, trim_search.macro_monitor(), states=(0,))
     volts = trim_measure.trimmed_volts(searches)
     if volts is None:
         raise RuntimeError("no search ended with done and without fail, so there is no trimmed supply")
     print(f"trimmed_vdd = {volts:.3f}")
     sys.stdout.flush()
 
-    # Both runs go side by side to stay inside the bench's time limit. The deeper one counts only if the
-    # shallower one passes.
-    supplies = [round(volts - step / 1000, 4) for step in STEPS_MV]
-    errors = trim_search.run_patterns(folder, supplies)
-    for step, supply in zip(STEPS_MV, supplies):
-        print(f"errors_{step}mv_below = {errors[supply]}")
-    print(f"above_lowest_mv = {trim_measure.passing_depth_mv(STEPS_MV, [errors[supply] for supply in supplies])}")
+    # The checkerboard 50 mV below, and 100 mV below only where the first passes: a deeper pass counts only
+    # below a shallower one.
+    errors = []
+    for step in STEPS_MV:
+        errors.append(trim_search.run_pattern(folder, round(volts - step / 1000, 4), "checkerboard"))
+        print(f"errors_{step}mv_below = {errors[-1]}")
+        if errors[-1]:
+            break
+    print(f"above_lowest_mv = {trim_measure.passing_depth_mv(STEPS_MV[:len(errors)], errors)}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Trim bench: both searches on the monitor with the controller RTL, then the pattern at the trimmed supply."""
+"""Trim bench: both searches on the monitor with the controller RTL, then checkerboard and inverse at the trimmed supply."""
 
 import os
 import sys
@@ -21,8 +21,8 @@ def main():
         raise RuntimeError("no search ended with done and without fail, so there is no trimmed supply")
     print(f"trimmed_vdd = {volts:.3f}")
     sys.stdout.flush()
-    errors = trim_search.run_patterns(folder, [volts])[volts]
-    print(f"errors = {errors}")
+    # checkerboard and inverse after a wake from power-up at the trimmed supply
+    print(f"errors = {trim_search.run_pattern(folder, volts, 'function')}")
     return 0 if complete else 1
 
 

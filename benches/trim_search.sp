@@ -76,6 +76,9 @@ ${start_state}
 
 .control
 set num_threads=1
+* The XSPICE devices would cut trtol from 7 to 1 for the whole circuit, which took 1.6 times the CPU here
+* for the same codes and counts, and gauge edges within 2%.
+set xtrtol=7
 save v(vddp) v(clk_mon) v(done_level) ${analog_saves}
 stop when v(done_level) > 0.66
 tran 100p ${stop_ns}n uic

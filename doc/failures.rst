@@ -8,12 +8,14 @@ Simulation cost of a macro cycle
 --------------------------------
 
 The MAETRIM architecture (Verification plan) budgeted 20 CPU-seconds for a
-100 MHz cycle of the whole macro. The
-pattern deck at tt (98 cycles, KLU, gear, a 1 ns maximum step and only the
-measured nodes saved) took 237 CPU-seconds with the default reltol, about 2.4 s
-a cycle including the 7 s it takes to read the netlist. With reltol=1e-4,
-which the decks need (see below), the same run took 730 CPU-seconds, about
-7.4 s a cycle. Both runs had a placeholder in place of the delay monitor.
+100 MHz cycle of the whole macro. The first pattern deck at tt, with a
+placeholder in place of the delay monitor, took 730 CPU-seconds at
+reltol=1e-4, about 7.4 s a cycle, on the machine of that session. With the
+monitor in, on the machine of the CI time-limit work below, a profile of the
+access deck at ss, -20 C (ngspice's rusage at stops every 5 ns) took about 800
+Newton iterations a cycle at about 30 ms each: 28 CPU-seconds a cycle at
+reltol=1e-4 and 12 at 1e-3. An idle cycle still takes about 140 time points,
+some 55 after each clock edge, and an access about 250.
 
 Time step too small at power-up
 -------------------------------
@@ -153,9 +155,50 @@ The trim bench's pattern run at tt, at the trimmed 0.90 V, stopped with
 the reset was released. The same happened to the ss pattern at 0.90 V and
 50 MHz (the stretch row) during its monitor measurement. The seeded power-up
 state covers the start of a run only. At every wake the periphery powers up
-from 0 V again, and the set-reset latches behind the sense amplifiers, the
-sense amplifiers themselves (SAE is not held low under reset) and the gauge
-latches have no reset, so each group of identical latches comes up together
-near its metastable point, as the array did. The fix is a reset on each of
-them from the wake reset, which also gives Q and GAUGE a defined state after
-wake. It is not built yet, and trim_function at tt stays in signoff/pending.
+from 0 V again: SAE was not held under reset, so the sense amplifiers fired on
+equal bitlines while VDDP rose, and the set-reset latches behind them came up
+together near their metastable point, as the array did. Fix: the replica trip
+inverter became a NOR with the reset (its series pull-up matches the inverter
+it replaces, in the macro and in the synthesizer), so SAE stays low and the
+sense amplifiers stay precharged until the reset is released, and the column
+latch gained a clear input on its reset side, driven from the wake reset, so
+that Q reads 0 after every wake until the first read. The seeded start of the
+column latches was dropped. The gauge latches keep their seeded start and get
+no reset, because a reset would start both trim searches in the same state.
+
+CI over its time limit
+----------------------
+
+The project's CI did not finish within its 7200 s: after set-up, the build and
+the tests, the whole signoff run was cut off. On the machine of this work a
+trim search cost 20 CPU-minutes, a pattern run about 40 and a macro cycle at
+reltol=1e-4 about 28 CPU-seconds (see Simulation cost), so the whole run came
+to about 1,300 CPU-minutes, some 165 minutes on 8 cores. Cuts, none of which
+changes the design or a figure's definition:
+
+1. The trim bench checks the trimmed supply with checkerboard and inverse
+   after the wake from power-up (the function sequence), 70 cycles in place of
+   the pattern's 104; retention, sleep current and GAUGE at the pins stay in
+   the pattern bench. The lowest bench runs one search and the checkerboard
+   alone (38 cycles), 100 mV below only where 50 mV below passes, one run
+   after the other.
+2. The searches keep ngspice's trtol of 7 (``set xtrtol=7``) where the XSPICE
+   devices would cut it to 1: 9.5 in place of 15.6 CPU-minutes for the ss
+   search, with the same codes and counts and gauge edges within 2%. The
+   tester acknowledges 15 ns after each request, not 40.
+
+Tried and dropped:
+
+- reltol=1e-3 during the reads and writes, with 1e-4 kept for the supply ramp,
+  each sleep and wake and the monitor's cycles. It took 2.3 times less CPU in
+  the accesses at ss, but at ff and 0.85 V it stopped with "timestep too small"
+  at 65.7 ns (node vddboard, also with the board's resistor and capacitor made
+  negligible and with itl4=40), and at tt and 0.90 V at 75.9 ns. reltol=3e-4
+  passed that point at 1.5 times less CPU; it was not taken, because every
+  corner would have to be shown first. reltol=3e-3, trtol=20 and vntol=1e-4
+  gave nothing.
+- reltol=1e-3 in the search stopped at 176 ns; a 1 ns step limit in place of
+  100 ps saved 6%.
+- A sense offset step limit of 10 ps in place of 2 ps moved the offset by
+  1.4 mV of 22.
+

@@ -1,5 +1,6 @@
 """Bit errors, retention, wake time and sleep current from a pattern run."""
 
+import argparse
 import os
 import sys
 
@@ -87,6 +88,11 @@ def measure(waves, seq):
         if phase == "retention" and first_retention is None:
             first_retention = (index, expected, wrong)
 
+    figures["errors"] = errors["read"]
+    if not any(c.sleep and not c.clock for c in seq):
+        # a function or checkerboard run has its power-up wake alone, and no sleep to judge
+        return figures
+
     wake = stimulus.sleep_fall_times(seq, period)[-1]
     check = wake - CHECK_BEFORE_WAKE * period
     vddp = waves.at("v(xdut.vddp)", check)
@@ -98,7 +104,6 @@ def measure(waves, seq):
         # the array never sat on VRET, so what came back proves nothing about retention
         errors["retention"] = retention_reads * stimulus.BITS
 
-    figures["errors"] = errors["read"]
     figures["retention_errors"] = errors["retention"]
 
     start, stop = leakage_window(seq, period)
@@ -123,17 +128,19 @@ def measure(waves, seq):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "pattern.dat")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--sequence", choices=("pattern", "function", "checkerboard"), default="pattern")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    path = os.path.join(args.folder, "pattern.dat")
     try:
-        figures = measure(load(path), stimulus.pattern_sequence())
+        figures = measure(load(path), stimulus.SEQUENCES[args.sequence]())
     except (WaveformError, ValueError) as error:
         print(f"pattern_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print_figure(name, value)
-    if "wake_ns" not in figures:
+    if args.sequence == "pattern" and "wake_ns" not in figures:
         print("pattern_post: no wake time, because the first read after wake failed "
               "or VDDP had not collapsed", file=sys.stderr)
     return 0

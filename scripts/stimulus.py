@@ -50,23 +50,42 @@ def wake_then():
     return idle(WAKE_EDGES - 1)
 
 
+def write_words(inverse=False):
+    return [Cycle(ce=1, we=1, address=w, data=checkerboard(w, inverse), phase="write") for w in range(WORDS)]
+
+
+def read_words(phase="read"):
+    return [Cycle(ce=1, address=w, phase=phase) for w in range(WORDS)]
+
+
 def pattern_sequence():
     seq = idle(2, sleep=1)
     seq += wake_then()
-    seq += [Cycle(ce=1, we=1, address=w, data=checkerboard(w), phase="write") for w in range(WORDS)]
-    seq += [Cycle(ce=1, address=w, phase="read") for w in range(WORDS)]
+    seq += write_words() + read_words()
     seq += idle(1)
     # sleep with the clock stopped for the leakage window
     seq += idle(3, sleep=1) + idle(4, sleep=1, clock=0) + idle(1, sleep=1)
     seq += wake_then()
-    seq += [Cycle(ce=1, address=w, phase="retention") for w in range(WORDS)]
-    seq += [Cycle(ce=1, we=1, address=w, data=checkerboard(w, True), phase="write") for w in range(WORDS)]
-    seq += [Cycle(ce=1, address=w, phase="read") for w in range(WORDS)]
+    seq += read_words("retention")
+    seq += write_words(inverse=True) + read_words()
     seq += idle(1)
     # two monitor measurements read at the GAUGE pins, the second judged
     seq += [Cycle(trim=1, phase="trim") for _ in range(4)]
     seq += idle(1)
     return seq
+
+
+def function_sequence():
+    """Checkerboard and inverse after a wake from power-up, for a supply that the trim search chose."""
+    seq = idle(2, sleep=1) + wake_then()
+    seq += write_words() + read_words() + write_words(inverse=True) + read_words()
+    return seq + idle(1)
+
+
+def checkerboard_sequence():
+    """Checkerboard alone after a wake from power-up, for the search of the lowest passing supply."""
+    seq = idle(2, sleep=1) + wake_then()
+    return seq + write_words() + read_words() + idle(1)
 
 
 def access_sequence():
@@ -87,7 +106,8 @@ def energy_sequence(reads=8):
     return seq + idle(1)
 
 
-SEQUENCES = {"pattern": pattern_sequence, "access": access_sequence, "energy": energy_sequence}
+SEQUENCES = {"pattern": pattern_sequence, "function": function_sequence, "checkerboard": checkerboard_sequence,
+             "access": access_sequence, "energy": energy_sequence}
 
 
 def signal_levels(seq, name):
@@ -157,6 +177,7 @@ def power_up_state(seed=POWER_UP_SEED):
     Real cells settle at power-up by their own mismatch; the schematic cells are
     identical and start together from 0 V, so without this they hang near the
     metastable point and later resolve all at once, which stalls the solver.
+    The column latches need no charge: the wake reset clears them.
     """
     draw = random.Random(seed)
     pairs = []
@@ -164,7 +185,6 @@ def power_up_state(seed=POWER_UP_SEED):
     for column in range(BITS):
         pairs += [(f"{core}.xc{column}.x{row}.q", f"{core}.xc{column}.x{row}.qb") for row in range(WORDS)]
     pairs += [(f"{core}.xdummy.x{row}.q", f"{core}.xdummy.x{row}.qb") for row in range(WORDS)]
-    pairs += [(f"xdut.xcol{column}.qp", f"xdut.xcol{column}.xlatch.qb") for column in range(BITS)]
     pairs += [(f"xdut.xmonitor.xlatch{stage}.x", f"xdut.xmonitor.xlatch{stage}.xb") for stage in range(BITS)]
     lines = []
     for first, second in pairs:

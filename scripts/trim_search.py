@@ -12,15 +12,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import characterized  # noqa: E402
 import ngspice_log  # noqa: E402
 import trim_measure  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 
-# guard of the characterized padding code
-GUARD = 4
-SETTLE_NS = 40
+# guard of the characterized padding code, kept with it in spice/pad.sp
+GUARD = characterized.parameters()["guard_count"]
+# The tester acknowledges 15 ns (three time constants of its 5 ohm and 1 nF) after each request; TRIM rises
+# about 65 ns later still, so the supply has settled well inside SETTLE_TOLERANCE when the monitor measures.
+SETTLE_NS = 15
 RESET_NS = 12
 START_NS = 25
 STEP_CYCLES = 20
@@ -158,13 +161,13 @@ def child_cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def run_searches(folder, monitor, guard=GUARD):
-    """Both start states of the gauge latches, as two ngspice runs side by side."""
+def run_searches(folder, monitor, guard=GUARD, states=(0, 1)):
+    """A search from each named start state of the gauge latches, as ngspice runs side by side."""
     started = {}
     try:
-        for state in (0, 1):
+        for state in states:
             started[state] = start_search(folder / f"search{state}", monitor, state, guard)
-        searches = [finish_search(folder / f"search{state}", *started[state], monitor) for state in (0, 1)]
+        searches = [finish_search(folder / f"search{state}", *started[state], monitor) for state in states]
     finally:
         for process, log in started.values():
             if process.poll() is None:
@@ -172,7 +175,7 @@ def run_searches(folder, monitor, guard=GUARD):
                 process.wait()
             log.close()
     # A gauge stuck at one value also misses its start state, so this is told and the search still counts.
-    for state, search in enumerate(searches):
+    for state, search in zip(states, searches):
         if search.start_count != 16 * state:
             print(f"trim: gauge latches started at {search.start_count} stages, not {16 * state}", file=sys.stderr)
     if unsettled := trim_measure.unsettled(searches):
@@ -196,9 +199,16 @@ def inline(path, parents=()):
     return lines
 
 
-def pattern_deck(folder, vdd):
-    """The whole-macro pattern deck in this corner's header, at the given supply. The last .param wins."""
-    lines = inline(ROOT / "benches" / "pattern.sp")[1:]
+def pattern_deck(folder, vdd, sequence):
+    """The whole-macro pattern deck in this corner's header, at the given supply, playing the named sequence of
+    scripts/stimulus.py in place of the pattern. The last .param wins."""
+    text = (ROOT / "benches" / "pattern.sp").read_text()
+    stimulus = "$ROOT/build/stimulus/pattern.inc"
+    if stimulus not in text:
+        raise RuntimeError(f"benches/pattern.sp no longer includes {stimulus}")
+    source = folder / "pattern_bench.sp"
+    source.write_text(text.replace(stimulus, f"$ROOT/build/stimulus/{sequence}.inc"))
+    lines = inline(source)[1:]
     lines = [line for line in lines if not re.match(r"(?i)\s*\.end\s*$", line)]
     deck = folder / "pattern.sp"
     deck.write_text("\n".join([f"* MAETRIM pattern at {vdd:.3f} V", f".include {os.environ['SIGNOFF_HEADER']}",
@@ -206,16 +216,16 @@ def pattern_deck(folder, vdd):
     return deck
 
 
-def start_pattern(folder, vdd):
+def start_pattern(folder, vdd, sequence):
     folder.mkdir(parents=True, exist_ok=True)
-    deck = pattern_deck(folder, vdd)
+    deck = pattern_deck(folder, vdd, sequence)
     log = open(folder / "run.log", "w")
     process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, env=spice_environment(folder))
     return process, log
 
 
-def finish_pattern(folder, vdd, process, log):
+def finish_pattern(folder, vdd, sequence, process, log):
     """Bit errors of one pattern run. Anything but a clean run with a count raises."""
     try:
         process.wait()
@@ -225,27 +235,25 @@ def finish_pattern(folder, vdd, process, log):
     errors = ngspice_log.failures(text)
     if process.returncode != 0 or errors:
         raise RuntimeError(f"pattern run at {vdd:.3f} V failed: {errors[:2] or process.returncode}")
-    post = subprocess.run(["python3", "scripts/pattern_post.py", str(folder)], cwd=ROOT, capture_output=True, text=True,
+    post = subprocess.run(["python3", "scripts/pattern_post.py", str(folder), "--sequence", sequence], cwd=ROOT,
+                          capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)})
     if post.returncode != 0:
         raise RuntimeError(f"pattern post-processing at {vdd:.3f} V failed: {post.stderr.strip()[-300:]}")
     return int(trim_measure.printed_value(post.stdout, "errors"))
 
 
-def run_patterns(folder, supplies):
-    """Bit errors at each supply, the runs side by side."""
-    started = {}
+def run_pattern(folder, volts, sequence):
+    """Bit errors of one run of the named sequence at the given supply."""
+    run_folder = folder / f"{sequence}_{round(volts * 1000)}mv"
+    process, log = start_pattern(run_folder, volts, sequence)
     try:
-        for volts in supplies:
-            started[volts] = start_pattern(folder / f"pattern_{round(volts * 1000)}mv", volts)
-        return {volts: finish_pattern(folder / f"pattern_{round(volts * 1000)}mv", volts, *started[volts])
-                for volts in supplies}
+        return finish_pattern(run_folder, volts, sequence, process, log)
     finally:
-        for process, log in started.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
 
 
 def print_figures(searches, guard=GUARD):

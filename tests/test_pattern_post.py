@@ -13,9 +13,9 @@ COLUMNS = ([f"v(q{b})" for b in range(16)]
 
 
 def synthetic_run(path, flip=None, late_bit=None, vdda_sleep=0.7, vddp_sleep=0.0,
-                  idd=1.0e-6, iret=0.5e-6, wrong_retention=False, gauge=0xFFFF):
+                  idd=1.0e-6, iret=0.5e-6, wrong_retention=False, gauge=0xFFFF, sequence="pattern"):
     """A run where each read's Q settles ACCESS after its edge, with one bit optionally wrong."""
-    seq = stimulus.pattern_sequence()
+    seq = stimulus.SEQUENCES[sequence]()
     words = {}
     for index, phase, address, expected in stimulus.expected_reads(seq):
         value = expected
@@ -139,3 +139,23 @@ def test_garbled_line_fails(tmp_path):
     with pytest.raises(WaveformError):
         load(str(path))
     assert pattern_post.main([str(tmp_path)]) == 1
+
+
+def test_function_sequence_counts_errors_alone(tmp_path):
+    path = tmp_path / "pattern.dat"
+    seq, _ = synthetic_run(path, sequence="function")
+    assert pattern_post.measure(load(str(path)), seq) == {"errors": 0}
+    reads = [r for r in stimulus.expected_reads(seq)]
+    synthetic_run(path, flip=(reads[-1][0], 3), sequence="function")
+    assert pattern_post.measure(load(str(path)), seq) == {"errors": 1}
+    assert pattern_post.main([str(tmp_path), "--sequence", "function"]) == 0
+
+
+def test_checkerboard_sequence_on_the_wrong_run_fails(tmp_path):
+    # a checkerboard run read as the function sequence ends before its inverse words
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path, sequence="checkerboard")
+    assert pattern_post.main([str(tmp_path), "--sequence", "checkerboard"]) == 0
+    with pytest.raises(WaveformError):
+        pattern_post.measure(load(str(path)), stimulus.function_sequence())
+    assert pattern_post.main([str(tmp_path), "--sequence", "function"]) == 1

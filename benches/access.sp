@@ -9,10 +9,10 @@
 + v(periodmark) v(supplymark)
 .tran 100p {stop_cycles*period_ns*1e-9} 0 1n uic
 
+* the stimulus include runs the transient; this block writes the waveforms after it
 .control
 set wr_singlescale
 set wr_vecnames
-run
 wrdata access.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(periodmark) v(supplymark)
 .endc
 .end

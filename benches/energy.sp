@@ -8,10 +8,10 @@
 .save i(vidd) v(vddsrc) v(q0) v(q15) v(periodmark) v(supplymark)
 .tran 100p {stop_cycles*period_ns*1e-9} 0 1n uic
 
+* the stimulus include runs the transient; this block writes the waveforms after it
 .control
 set wr_singlescale
 set wr_vecnames
-run
 wrdata energy.dat i(vidd) v(vddsrc) v(q0) v(q15) v(periodmark) v(supplymark)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Lowest bench: a trim search, then the checkerboard 50 mV, and where that passes 100 mV, below the trimmed supply."""
+"""Lowest bench: a trim search, then the checkerboard 100 mV, and where that fails 50 mV, below the trimmed supply."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import trim_measure  # noqa: E402
 import trim_search  # noqa: E402
 
-STEPS_MV = (50, 100)
+STEPS_MV = (100, 50)
 
 
 def main():
@@ -22,13 +22,13 @@ def main():
     print(f"trimmed_vdd = {volts:.3f}")
     sys.stdout.flush()
 
-    # The checkerboard 50 mV below, and 100 mV below only where the first passes: a deeper pass counts only
-    # below a shallower one.
+    # The checkerboard 100 mV below, and 50 mV below only where that fails: a pass bounds the lowest passing
+    # supply, so the runs stop at the first.
     errors = []
     for step in STEPS_MV:
         errors.append(trim_search.run_pattern(folder, round(volts - step / 1000, 4), "checkerboard"))
         print(f"errors_{step}mv_below = {errors[-1]}")
-        if errors[-1]:
+        if not errors[-1]:
             break
     print(f"above_lowest_mv = {trim_measure.passing_depth_mv(STEPS_MV[:len(errors)], errors)}")
     return 0

@@ -32,10 +32,15 @@ First review
      - critical
      - The whole CI was estimated at 8 CPU-hours, over the two hours that CI
        may take on 8 cores.
-     - The cost of one macro cycle was measured first. With KLU, a free
-       maximum time step and only the measured nodes saved, a 100 MHz cycle
-       costs a few CPU-seconds instead of the assumed 20.
-     - doc/failures.rst (cycle cost); the CI wall time in the README.
+     - The cost of one macro cycle was measured first, with KLU, a free
+       maximum time step and only the measured nodes saved. A first
+       measurement gave a few CPU-seconds a cycle, but the whole macro at
+       reltol=1e-4 later took about 28 on the machine that ran the profile,
+       and CI was cut off at two hours. The trim and lowest benches now run
+       shorter sequences and fewer searches, and the searches keep ngspice's
+       usual truncation tolerance.
+     - doc/failures.rst (cycle cost, CI over its time limit); the CI wall
+       time in the README.
    * - 3
      - critical
      - A gauge stuck at 0 ends both searches at code 0 with fail, and a gauge

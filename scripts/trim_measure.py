@@ -343,18 +343,15 @@ def trimmed_volts(searches):
 
 
 def passing_depth_mv(steps_mv, errors):
-    """How far below the trimmed supply the pattern still passes, taking the steps in order and stopping at
-    the first that fails."""
-    if len(steps_mv) != len(errors) or list(steps_mv) != sorted(steps_mv):
-        raise ValueError("steps must come in rising order, one error count each")
-    depth = 0
-    for step, count in zip(steps_mv, errors):
-        if count < 0:
-            raise ValueError(f"negative error count {count}")
-        if count:
-            break
-        depth = step
-    return depth
+    """How far below the trimmed supply the checkerboard passes. The steps come deepest first, and the runs
+    stop at the first that passes, since a pass there bounds the lowest passing supply; 0 where none passed."""
+    if not errors or len(errors) > len(steps_mv) or list(steps_mv) != sorted(steps_mv, reverse=True):
+        raise ValueError("steps must come in falling order, with an error count for each one run")
+    if any(count < 0 for count in errors):
+        raise ValueError(f"negative error count in {errors}")
+    if any(count == 0 for count in errors[:-1]):
+        raise ValueError("the runs go on past a step that passed")
+    return steps_mv[len(errors) - 1] if errors[-1] == 0 else 0
 
 
 def printed_value(text, name):

@@ -266,13 +266,19 @@ def test_unsettled_supply_is_found():
 
 
 def test_passing_depth():
-    assert measure.passing_depth_mv((50, 100), [0, 0]) == 100
-    assert measure.passing_depth_mv((50, 100), [0, 7]) == 50
-    assert measure.passing_depth_mv((50, 100), [2, 0]) == 0
+    # deepest first, stopping at the first pass
+    assert measure.passing_depth_mv((100, 50), [0]) == 100
+    assert measure.passing_depth_mv((100, 50), [7, 0]) == 50
+    assert measure.passing_depth_mv((100, 50), [2, 3]) == 0
+    assert measure.passing_depth_mv((100, 50), [2]) == 0
+    with pytest.raises(ValueError):
+        measure.passing_depth_mv((50, 100), [1, 0])
     with pytest.raises(ValueError):
         measure.passing_depth_mv((100, 50), [0, 0])
     with pytest.raises(ValueError):
-        measure.passing_depth_mv((50, 100), [0])
+        measure.passing_depth_mv((100, 50), [])
+    with pytest.raises(ValueError):
+        measure.passing_depth_mv((100, 50), [-1])
 
 
 def test_printed_value():

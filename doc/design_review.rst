@@ -69,9 +69,11 @@ First review
        accepted clock edge and leave the input registers metastable.
      - The reset and the word line clamps are released by a two-flop
        synchronizer on CLK (see also R1).
-     - pattern bench (wake_ns); wake bench, which sweeps SLEEP across the
-       clock period and finely across the sampling edge at 0.90 and 1.32 V
-       (project rows wake_release_edges, wake_access_margin, wake_vddp_ready).
+     - pattern bench (wake_ns); the trim bench's run at the trimmed supply,
+       which starts with a wake from sleep; wake bench, which sweeps SLEEP
+       across the clock period and finely across the sampling edge at 0.90
+       and 1.32 V (project rows wake_release_edges, wake_access_margin,
+       wake_vddp_ready).
    * - 6
      - major
      - Without a discharge path VDDP stays near the supply through a short

@@ -10,8 +10,8 @@ Simulation cost of a macro cycle
 The MAETRIM architecture (Verification plan) budgeted 20 CPU-seconds for a
 100 MHz cycle of the whole macro. The first pattern deck at tt, with a
 placeholder in place of the delay monitor, took 730 CPU-seconds at
-reltol=1e-4, about 7.4 s a cycle, on the machine of that session. With the
-monitor in, on the machine of the CI time-limit work below, a profile of the
+reltol=1e-4, about 7.4 s a cycle, on another host. With the monitor in, on
+an 8-core 2.45 GHz EPYC host, a profile of the
 access deck at ss, -20 C (ngspice's rusage at stops every 5 ns) took about 800
 Newton iterations a cycle at about 30 ms each: 28 CPU-seconds a cycle at
 reltol=1e-4 and 12 at 1e-3. An idle cycle still takes about 140 time points,
@@ -170,33 +170,35 @@ CI over its time limit
 ----------------------
 
 The project's CI did not finish within its 7200 s: after set-up, the build and
-the tests, the whole signoff run was cut off. On the machine of this work a
-trim search cost 20 CPU-minutes, a pattern run about 40 and a macro cycle at
+the tests, the whole signoff run was cut off. On the 8-core EPYC host a
+trim search cost 20 CPU-minutes, a pattern run about 60 and a macro cycle at
 reltol=1e-4 about 28 CPU-seconds (see Simulation cost), so the whole run came
-to about 1,300 CPU-minutes, some 165 minutes on 8 cores. Cuts, none of which
-changes the design or a figure's definition:
+to well over 1,500 CPU-minutes. Cuts, none of which changes the design or a
+figure's definition:
 
 1. The trim bench checks the trimmed supply with checkerboard and inverse
    after the wake from power-up (the function sequence), 70 cycles in place of
    the pattern's 104; retention, sleep current and GAUGE at the pins stay in
    the pattern bench. The lowest bench runs one search and the checkerboard
-   alone (38 cycles), 100 mV below only where 50 mV below passes, one run
-   after the other.
+   alone (38 cycles), first 100 mV below the trimmed supply and 50 mV below
+   only where that fails, since a pass bounds the lowest passing supply.
 2. The searches keep ngspice's trtol of 7 (``set xtrtol=7``) where the XSPICE
    devices would cut it to 1: 9.5 in place of 15.6 CPU-minutes for the ss
    search, with the same codes and counts and gauge edges within 2%. The
    tester acknowledges 15 ns after each request, not 40.
+3. The reads and writes of the pattern, function and checkerboard runs use
+   reltol=3e-4; the supply ramp, each sleep and wake and the monitor's cycles
+   keep 1e-4. At ff and 0.85 V, 3e-4 took 71 CPU-seconds for 40 ns of writes
+   where 1e-4 took 109.
 
 Tried and dropped:
 
-- reltol=1e-3 during the reads and writes, with 1e-4 kept for the supply ramp,
-  each sleep and wake and the monitor's cycles. It took 2.3 times less CPU in
-  the accesses at ss, but at ff and 0.85 V it stopped with "timestep too small"
-  at 65.7 ns (node vddboard, also with the board's resistor and capacitor made
-  negligible and with itl4=40), and at tt and 0.90 V at 75.9 ns. reltol=3e-4
-  passed that point at 1.5 times less CPU; it was not taken, because every
-  corner would have to be shown first. reltol=3e-3, trtol=20 and vntol=1e-4
-  gave nothing.
+- reltol=1e-3 for the reads and writes. It took 2.3 times less CPU in the
+  accesses at ss, but at ff and 0.85 V it stopped with "timestep too small" at
+  65.7 ns (node vddboard, also with the board's resistor and capacitor made
+  negligible and with itl4=40), and at tt and 0.90 V at 75.9 ns. A first
+  version also loosened the monitor's cycles, and the tt pattern stopped at
+  989 ns as TRIM rose. reltol=3e-3, trtol=20 and vntol=1e-4 gave nothing.
 - reltol=1e-3 in the search stopped at 176 ns; a 1 ns step limit in place of
   100 ps saved 6%.
 - A sense offset step limit of 10 ps in place of 2 ps moved the offset by

@@ -43,44 +43,47 @@ gauge reads fewer stages than a guard count, then steps back up once.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/maetrim.toml`, run whole on
-the commit that carries this table. All of them are on the schematic netlists
-with estimated wire loads on the core: no figure comes from an extracted layout
-yet, and the real-number model is not built yet.
+Every figure below comes from `.ci/run` on a clean clone of commit 219bf23
+(the whole `signoff run signoff/maetrim.toml`, SIGNOFF OPEN). The figures are
+on the schematic netlists with estimated wire loads on the core: no figure
+comes from an extracted layout yet, and the real-number model is not built yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: checkerboard and inverse at 100 MHz | 0 bits | 0 | tt | met |
 | function: the same at every corner | 0 bits | 0 | tt, ss, ff, sf, fs | met on the schematic; the row asks for the extracted array |
 | retention at 0.7 V | 0 bits | 0 | every corner | met |
-| sleep_leakage | 2 uA | 1.15 uA | ff, 85 C | met |
+| sleep_leakage | 2 uA | 1.13 uA | ff, 85 C | met |
 | wake, sleep release to first correct read | 50 ns | 39.6 ns | ss, -20 C | met |
-| access, clock to data | 5 ns | 2.37 ns | ss, 85 C (2.36 ns at -20 C) | met on the schematic; the row asks for extraction |
-| sense_margin, offset sigma over split | 0.1666 | 0.024 | ff (20 samples a corner) | met |
-| trim_single_code | 1 | 1 | ss, ff, sf, fs | voided at tt, where the pattern after the search stops (signoff/pending) |
-| trim_function at the trimmed supply | 0 bits | 0 | ss (1.02 V), ff, sf, fs (0.90 V) | not measured at tt (doc/failures.rst, latches without a reset at wake) |
-| read_energy | 3 pJ | 2.87 pJ | tt | met |
+| access, clock to data | 5 ns | 2.41 ns | ss, 85 C (2.40 ns at -20 C) | met on the schematic; the row asks for extraction |
+| sense_margin, offset sigma over split | 0.1666 | 0.023 | ff (20 samples a corner) | met |
+| trim_single_code | 1 | 1 | every corner | met |
+| trim_function at the trimmed supply | 0 bits | 0 | every corner (ss 1.02 V, the others 0.90 V) | met |
+| read_energy | 3 pJ | 2.91 pJ | tt | met |
 | model_access | 10% | | | the model is not built yet |
 | controller bench, reset, flow | | | | not built yet |
-| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured (same cause as trim_function) |
-| trim_near_lowest (stretch) | 50 mV | 100 mV | every corner | missed: the pattern still passes 100 mV under the trimmed supply |
+| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: "timestep too small" at 1.99 us, in the monitor cycles |
+| trim_near_lowest (stretch) | 50 mV | 100 mV | every corner | missed: the checkerboard still passes 100 mV under the trimmed supply |
 
 The project adds rows of its own:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | vddp_collapsed, VDDP before wake | 100 mV | 0.63 mV | ff | met |
-| vdda_on_vret, VDDA against VRET before wake | 20 mV | 1.09 mV | ff | met |
+| vdda_on_vret, VDDA against VRET before wake | 20 mV | 1.07 mV | ff | met |
 | gauge_at_pins, thermometer code at or above the guard | 0 | 0 (16 stages) | every corner | met |
 | wake_release_edges over the SLEEP phase sweep | 3 | 3 | 0.90 and 1.32 V | met |
 | wake_access_margin before the fourth edge | 2 ns | 8.75 ns | ss, 0.90 V | met |
 | wake_vddp_ready at the release | 95% | 99.99% | every corner | met |
-| trim_step_over_span | 1.2 | 1.08 | ff | missed, in signoff/pending; voided at tt |
-| trim_count_monotonic | 0 | 0 | ss, ff, sf, fs | voided at tt |
+| trim_step_over_span | 1.2 | 1.05 | ff | missed, in signoff/pending |
+| trim_count_monotonic | 0 | 0 | every corner | met |
 | trim_locks_above_floor | 1 | 1 (code 6, 1.02 V) | ss | met |
 
-The trim search costs about 8 CPU-minutes a corner, and the whole run took
-53 minutes of wall time on 8 cores (.ci/run on a clean clone, set-up, build, tests and the whole signoff run).
+That `.ci/run` took 92 minutes of wall time and 699 CPU-minutes on an 8-core
+2.45 GHz EPYC host, against CI's limit of 120 minutes. Each pattern run took
+about 46 CPU-minutes and each trim search 10 to 12; doc/failures.rst (CI over
+its time limit) keeps the cuts that brought the whole run down from well over
+1,500 CPU-minutes.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -118,13 +121,13 @@ corner is run while designing with
 
 ## Notes
 
-- Simulation cost. A 100 MHz cycle of the whole macro costs about 7 to 8
-  CPU-seconds with the decks' options (KLU, gear, reltol=1e-4, a 1 ns maximum
-  step, only the measured nodes saved), against the 20 s a cycle budgeted in
-  the MAETRIM architecture (Verification plan). A pattern run of 104 cycles
-  took 14 to 16 minutes in the whole signoff run, with every core busy, and a
-  trim run (two searches side by side, then a pattern) 19 to 22 minutes. The
-  tight reltol is needed to carry the wake in-rush; see doc/failures.rst.
+- Simulation cost. On an 8-core 2.45 GHz EPYC host a 100 MHz cycle of the
+  whole macro took about 28 CPU-seconds at reltol=1e-4 (KLU, gear, a 1 ns
+  maximum step, only the measured nodes saved), against the 20 s budgeted in
+  the MAETRIM architecture (Verification plan). The reads and writes of the
+  bench runs that count bits use reltol=3e-4, and the supply ramp, each sleep
+  and wake and the monitor's cycles keep 1e-4, which the wake in-rush needs.
+  See doc/failures.rst (simulation cost, CI over its time limit).
 - The first access after SLEEP falls is accepted at the fourth rising edge of
   CLK, one more than the architecture first gave, because SLEEP can fall inside the
   first synchronizer flop's window. CE must be 0 from before SLEEP rises until

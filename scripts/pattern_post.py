@@ -69,6 +69,11 @@ def settle_time(waves, expected, start, stop, vdd):
     return latest
 
 
+def has_sleep(seq):
+    """True where the sequence sleeps with the clock stopped, beyond its power-up wake."""
+    return any(c.sleep and not c.clock for c in seq)
+
+
 def measure(waves, seq):
     period = waves.at("v(periodmark)", waves.time[-1]) * 1e-9
     vdd = waves.at("v(supplymark)", waves.time[-1])
@@ -89,7 +94,7 @@ def measure(waves, seq):
             first_retention = (index, expected, wrong)
 
     figures["errors"] = errors["read"]
-    if not any(c.sleep and not c.clock for c in seq):
+    if not has_sleep(seq):
         # a function or checkerboard run has its power-up wake alone, and no sleep to judge
         return figures
 
@@ -133,14 +138,15 @@ def main(argv=None):
     parser.add_argument("--sequence", choices=("pattern", "function", "checkerboard"), default="pattern")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     path = os.path.join(args.folder, "pattern.dat")
+    seq = stimulus.SEQUENCES[args.sequence]()
     try:
-        figures = measure(load(path), stimulus.SEQUENCES[args.sequence]())
+        figures = measure(load(path), seq)
     except (WaveformError, ValueError) as error:
         print(f"pattern_post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print_figure(name, value)
-    if args.sequence == "pattern" and "wake_ns" not in figures:
+    if has_sleep(seq) and "wake_ns" not in figures:
         print("pattern_post: no wake time, because the first read after wake failed "
               "or VDDP had not collapsed", file=sys.stderr)
     return 0

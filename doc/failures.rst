@@ -165,6 +165,9 @@ latch gained a clear input on its reset side, driven from the wake reset, so
 that Q reads 0 after every wake until the first read. The seeded start of the
 column latches was dropped. The gauge latches keep their seeded start and get
 no reset, because a reset would start both trim searches in the same state.
+In the clean-clone CI run of 219bf23 the tt trim run at 0.90 V passed, but the
+ss pattern at 0.90 V and 50 MHz (stretch) still stopped with "timestep too
+small" at 1.99 us, in its monitor cycles; that cause is not found yet.
 
 CI over its time limit
 ----------------------

@@ -36,18 +36,18 @@ C {lab_pin.sym} 900 100 0 1 {name=l16 lab=VSS}
 T {local clock inverter} 920 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 260 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 230 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 80 260 0 0 {name=l18 lab=R}
-C {lab_pin.sym} 120 290 0 1 {name=l19 lab=RB}
+C {lab_pin.sym} 80 260 0 0 {name=l18 lab=D}
+C {lab_pin.sym} 120 290 0 1 {name=l19 lab=DB}
 C {lab_pin.sym} 120 260 0 1 {name=l20 lab=VDD}
-T {reset inverter} 140 210 0 0 0.2 0.2 {}
+T {input inverter, so that a pin held high in sleep meets only gates} 140 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 230 0 1 {name=l21 lab=RB}
-C {lab_pin.sym} 340 260 0 0 {name=l22 lab=R}
+C {lab_pin.sym} 380 230 0 1 {name=l21 lab=DB}
+C {lab_pin.sym} 340 260 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 380 290 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 380 260 0 1 {name=l24 lab=VSS}
-T {reset inverter} 400 210 0 0 0.2 0.2 {}
+T {input inverter, minimum, on the setup path only} 400 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 260 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 230 0 1 {name=l25 lab=D}
+C {lab_pin.sym} 640 230 0 1 {name=l25 lab=DB}
 C {lab_pin.sym} 600 260 0 0 {name=l26 lab=CB}
 C {lab_pin.sym} 640 290 0 1 {name=l27 lab=N1}
 C {lab_pin.sym} 640 260 0 1 {name=l28 lab=VSS}
@@ -55,45 +55,45 @@ T {input gate, open while CLK is low} 660 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 260 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 230 0 1 {name=l29 lab=N1}
 C {lab_pin.sym} 860 260 0 0 {name=l30 lab=CI}
-C {lab_pin.sym} 900 290 0 1 {name=l31 lab=D}
+C {lab_pin.sym} 900 290 0 1 {name=l31 lab=DB}
 C {lab_pin.sym} 900 260 0 1 {name=l32 lab=VDD}
 T {input gate} 920 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 420 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 390 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 80 420 0 0 {name=l34 lab=RB}
-C {lab_pin.sym} 120 450 0 1 {name=l35 lab=MB}
+C {lab_pin.sym} 80 420 0 0 {name=l34 lab=R}
+C {lab_pin.sym} 120 450 0 1 {name=l35 lab=X1}
 C {lab_pin.sym} 120 420 0 1 {name=l36 lab=VDD}
-T {master NAND, reset leaves the master at 0} 140 370 0 0 0.2 0.2 {}
+T {master NOR, stack of two, reset leaves the master at 0} 140 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 420 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 390 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 380 390 0 1 {name=l37 lab=X1}
 C {lab_pin.sym} 340 420 0 0 {name=l38 lab=N1}
 C {lab_pin.sym} 380 450 0 1 {name=l39 lab=MB}
 C {lab_pin.sym} 380 420 0 1 {name=l40 lab=VDD}
-T {master NAND} 400 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master NOR, stack of two} 400 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 390 0 1 {name=l41 lab=MB}
 C {lab_pin.sym} 600 420 0 0 {name=l42 lab=N1}
-C {lab_pin.sym} 640 450 0 1 {name=l43 lab=X1}
+C {lab_pin.sym} 640 450 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 640 420 0 1 {name=l44 lab=VSS}
-T {master NAND, stack of two} 660 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 420 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 390 0 1 {name=l45 lab=X1}
-C {lab_pin.sym} 860 420 0 0 {name=l46 lab=RB}
+T {master NOR} 660 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 420 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 390 0 1 {name=l45 lab=MB}
+C {lab_pin.sym} 860 420 0 0 {name=l46 lab=R}
 C {lab_pin.sym} 900 450 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 900 420 0 1 {name=l48 lab=VSS}
-T {master NAND, stack of two} 920 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 580 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {master NOR} 920 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 580 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 550 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 80 580 0 0 {name=l50 lab=MB}
 C {lab_pin.sym} 120 610 0 1 {name=l51 lab=F1}
 C {lab_pin.sym} 120 580 0 1 {name=l52 lab=VDD}
-T {weak keeper} 140 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 580 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {master inverter, drives the slave and the keeper gate} 140 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 580 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 550 0 1 {name=l53 lab=F1}
 C {lab_pin.sym} 340 580 0 0 {name=l54 lab=MB}
 C {lab_pin.sym} 380 610 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 380 580 0 1 {name=l56 lab=VSS}
-T {weak keeper} 400 530 0 0 0.2 0.2 {}
+T {master inverter} 400 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 580 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 550 0 1 {name=l57 lab=F1}
 C {lab_pin.sym} 600 580 0 0 {name=l58 lab=CI}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 900 610 0 1 {name=l63 lab=F1}
 C {lab_pin.sym} 900 580 0 1 {name=l64 lab=VDD}
 T {keeper gate} 920 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 740 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 710 0 1 {name=l65 lab=MB}
+C {lab_pin.sym} 120 710 0 1 {name=l65 lab=F1}
 C {lab_pin.sym} 80 740 0 0 {name=l66 lab=CI}
 C {lab_pin.sym} 120 770 0 1 {name=l67 lab=S1}
 C {lab_pin.sym} 120 740 0 1 {name=l68 lab=VSS}
@@ -115,7 +115,7 @@ T {slave gate, open while CLK is high} 140 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 740 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 710 0 1 {name=l69 lab=S1}
 C {lab_pin.sym} 340 740 0 0 {name=l70 lab=CB}
-C {lab_pin.sym} 380 770 0 1 {name=l71 lab=MB}
+C {lab_pin.sym} 380 770 0 1 {name=l71 lab=F1}
 C {lab_pin.sym} 380 740 0 1 {name=l72 lab=VDD}
 T {slave gate} 400 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 740 0 0 {name=M17 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -118,8 +118,12 @@ class Session:
         self.log.close()
 
 
-def offset_mv(session, vdd, sample_ns, low_mv=-60.0, high_mv=60.0, steps=11):
-    """Differential input (INP minus INN) at which the StrongARM changes its call."""
+def offset_mv(session, vdd, sample_ns, low_mv=-150.0, high_mv=150.0, steps=13):
+    """Differential input (INP minus INN) at which the StrongARM changes its call.
+
+    The range is half the smallest split at SAE, where an offset already fails the sense row. A
+    narrower one lost samples at ff, where the small amplifier's offset passed 60 mV.
+    """
     def decide(dv_mv):
         session.run(f"alterparam dv={dv_mv * 1e-3:.9g}")
         session.run("reset")

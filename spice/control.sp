@@ -1,10 +1,21 @@
 * MAETRIM read and write timing
 
-.subckt mt_control CLK CE WE RST CLAMP RBL RWL WLEN SAE PREB WEN CLKI VDD VSS
+.subckt mt_control CLK CE WE RST CLAMP RBL RWL WLEN SAE PREB WEN CLKI SUPPLY VSS
+
+* ammeter for the energy breakdown
+vcurrent SUPPLY VDD 0
 
 * clock tree for about 25 registers
 xclkb CLK CLKB VDD VSS mt_inv1
 xclki CLKB CLKI VDD VSS mt_inv4
+
+* clock wire to the registers across the macro, about 60 um at 0.2 fF/um
+cclki CLKI VSS 12f
+
+* SAE, PREB and WEN from this block to the first column, about 10 um
+csae SAE VSS 2f
+cpreb PREB VSS 2f
+cwen WEN VSS 2f
 
 * access registers
 xce CE CLKI RST CEQ VDD VSS mt_dff
@@ -20,21 +31,28 @@ xcp5 CP4 VDD CP5 VDD VSS mt_nand2
 xcp6 CP5 CP6 VDD VSS mt_inv4
 xcp7 CP6 DCLK VDD VSS mt_dly
 
-* word line enable, cut by the replica bitline itself so that the bitlines stop near the sensed split
-xwlen DCLK CEQ RBL WLENB VDD VSS mt_nand3
-xwlenbuf WLENB WLEN VDD VSS mt_inv4
+* Word line enable, which is also the supply rail of the row drivers. The trip pulls it down, and the
+* selected word line with it, one stage after RBL crosses the trip point. CLKI ends a write at the clock
+* fall, before the precharge releases the trip.
+xwlen DCLK CEQ CLKI WLENB VDD VSS mt_nand3
+xwlenrail TRIP WLENB WLEN VDD VSS mt_wlen
 
 * replica word line, reads only
 xrwln WLEN WEQB RWLB VDD VSS mt_nand2
-xrwl RWLB CLAMP RWL VDD VSS mt_wldrv
+xrwl RWLB CLAMP WLEN RWL VSS mt_wldrvp
 
-* replica bitline precharge, trip gate and SAE driver. The trip gate is a NOR with the reset, whose
-* series pull-up matches an inverter of the first size: SAE is held low under reset, so that the sense
-* amplifiers stay precharged while VDDP rises at wake instead of firing on equal bitlines.
-xrpre PREB RBL RBL VDD mt_precharge
-xtrip RBL RST TRIP VDD VSS mt_nor2
-xsaeb TRIP SAEB VDD VSS mt_inv4
-xsae SAEB SAE VDD VSS mt_inv16
+* Replica bitline precharge, one side of a column's, trip gate and SAE driver. The reset holds SAE
+* low in the second stage, so that the sense amplifiers stay precharged while VDDP rises at wake
+* instead of firing on equal bitlines, and the trip gate stays a single skewed inverter.
+xrpre PREB RBL VDD VDD mt_precharge
+xtrip RBL TRIP VDD VSS mt_trip
+xrstb RST RSTB VDD VSS mt_inv1
+xsaeb TRIP RSTB SAEB VDD VSS mt_nand2x4
+
+* two four-unit drivers for 16 tails and resets: SAE fires after the word line is cut, so its edge
+* sets no split
+xsae1 SAEB SAE VDD VSS mt_inv4
+xsae2 SAEB SAE VDD VSS mt_inv4
 
 * precharge while CLK is low, and only once the word line enable has fallen
 xwlend WLEN WLEND VDD VSS mt_dly

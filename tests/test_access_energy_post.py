@@ -34,8 +34,31 @@ def write_table(path, columns, end):
             handle.write(" ".join([f"{t:.12e}"] + [f"{value(columns[n], t):.9e}" for n in names]) + "\n")
 
 
-def access_run(path, delays):
-    """Q bits settle delays[read][bit] after the clock edge of each access read."""
+SAE_DELAY = 1.0e-9
+PREDECODE_DELAY = 0.5e-9
+BITLINE_START = 0.8e-9
+BITLINE_STOP = 1.2e-9
+BITLINE_RESTORE = 5.5e-9
+
+
+def bitline(reads, drops, side, bit, end):
+    """The read's low side falls linearly from BITLINE_START, by drops[read][bit] at SAE, and stops at BITLINE_STOP."""
+    points = [(0.0, VDD)]
+    for number, (index, _, _, expected) in enumerate(reads):
+        if ((expected >> bit) & 1) == (side == "bl"):
+            continue
+        edge = stimulus.edge_time(index, PERIOD)
+        slope = drops[number][bit] / (SAE_DELAY - BITLINE_START)
+        bottom = VDD - slope * (BITLINE_STOP - BITLINE_START)
+        points += [(edge + BITLINE_START, VDD), (edge + BITLINE_STOP, bottom),
+                   (edge + BITLINE_RESTORE, bottom), (edge + BITLINE_RESTORE + 0.2e-9, VDD)]
+    points.append((end, VDD))
+    return points
+
+
+def access_run(path, delays, drops=None, enable_delay=0.7e-9):
+    """Q bits settle delays[read][bit] after the clock edge of each access read; the bitlines split by drops[read][bit]
+    at SAE, and the word line enable rises enable_delay after the edge, PREDECODE_DELAY after the predecode lines."""
     seq = stimulus.access_sequence()
     end = stimulus.stop_time(seq) * PERIOD
     clock = [(0.0, 0.0)]
@@ -50,6 +73,26 @@ def access_run(path, delays):
             when = stimulus.edge_time(index, PERIOD) + delays[number][bit]
             levels.append((when, VDD * ((expected >> bit) & 1)))
         columns[f"v(q{bit})"] = step_points(levels, end)
+    drops = drops or uniform(len(reads), 0.3)
+    sae = [(0.0, 0.0)]
+    enable = [(0.0, 0.0)]
+    for index, _, _, _ in reads:
+        edge = stimulus.edge_time(index, PERIOD)
+        sae += [(edge + SAE_DELAY, VDD), (edge + PERIOD / 2, 0.0)]
+        enable += [(edge + enable_delay, VDD), (edge + PERIOD / 2, 0.0)]
+    columns["v(xdut.sae)"] = step_points(sae, end)
+    columns["v(xdut.wlen)"] = step_points(enable, end)
+    for group, shift in (("a", 0), ("b", 2)):
+        for line in range(4):
+            levels = [(0.0, 0.0)]
+            for k, cycle in enumerate(seq):
+                if cycle.ce and k > 0:
+                    selected = (cycle.address >> shift) & 3 == line
+                    levels.append((stimulus.edge_time(k, PERIOD) + PREDECODE_DELAY, VDD * selected))
+            columns[f"v(xdut.xdecoder.p{group}{line})"] = step_points(levels, end)
+    for bit in range(16):
+        for side in ("bl", "blb"):
+            columns[f"v(xdut.{side}{bit})"] = bitline(reads, drops, side, bit, end)
     columns["v(periodmark)"] = [(0.0, 10.0), (end, 10.0)]
     columns["v(supplymark)"] = [(0.0, VDD), (end, VDD)]
     write_table(path, columns, end)
@@ -85,17 +128,60 @@ def test_access_bit_too_late_is_an_error(tmp_path):
     assert "access_ns" not in figures
 
 
+def test_split_lowest_bitline_and_guard_known_answer(tmp_path):
+    drops = uniform(4, 0.3)
+    drops[2][9] = 0.5
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9), drops)
+    figures = access_post.measure(load(str(tmp_path / "access.dat")), stimulus.access_sequence())
+    assert figures["split_at_sae_mv"] == pytest.approx(500, abs=5)
+    assert figures["split_at_sae_min_mv"] == pytest.approx(300, abs=5)
+    # the largest drop goes on to twice its value at SAE by BITLINE_STOP
+    assert figures["bitline_low_mv"] == pytest.approx(1e3 * (VDD - 1.0), abs=5)
+    assert figures["row_guard_ps"] == pytest.approx(200, abs=5)
+
+
+def test_enable_before_predecode_gives_a_negative_guard(tmp_path):
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9), enable_delay=0.4e-9)
+    figures = access_post.measure(load(str(tmp_path / "access.dat")), stimulus.access_sequence())
+    assert figures["row_guard_ps"] == pytest.approx(-100, abs=5)
+
+
+def test_split_of_the_wrong_sign_is_negative(tmp_path):
+    drops = uniform(4, 0.3)
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9), drops)
+    waves = load(str(tmp_path / "access.dat"))
+    # swap the bitlines of bit 3: the split then points against the stored bit
+    waves.columns["v(xdut.bl3)"], waves.columns["v(xdut.blb3)"] = waves.columns["v(xdut.blb3)"], waves.columns["v(xdut.bl3)"]
+    figures = access_post.measure(waves, stimulus.access_sequence())
+    assert figures["split_at_sae_min_mv"] == pytest.approx(-300, abs=5)
+
+
+def test_access_without_sense_enable_fails(tmp_path):
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9))
+    lines = (tmp_path / "access.dat").read_text().split("\n")
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if name != "v(xdut.sae)"]
+    (tmp_path / "access.dat").write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines if line.strip()) + "\n")
+    assert access_post.main([str(tmp_path)]) == 1
+
+
 def test_access_missing_file_fails(tmp_path):
     assert access_post.main([str(tmp_path)]) == 1
 
 
-def energy_run(path, charge_per_read, toggles=True):
+def energy_run(path, charge_per_read, toggles=True, block_charges=None):
     seq = stimulus.energy_sequence()
     end = stimulus.stop_time(seq) * PERIOD
     reads = [r for r in stimulus.expected_reads(seq) if r[1] == "energy"]
     # a constant current that draws the given charge each period
     current = charge_per_read / PERIOD
     columns = {"i(vidd)": [(0.0, current), (end, current)]}
+
+    # each ammeter of a block carries its share of the block's charge
+    for block, names in energy_post.BLOCKS.items():
+        share = (block_charges or {}).get(block, 0.0) / len(names) / PERIOD
+        for name in names:
+            columns[name] = [(0.0, share), (end, share)]
     for bit in (0, 15):
         levels = [(0.0, 0.0)]
         for index, _, _, expected in reads:
@@ -111,6 +197,26 @@ def test_energy_known_answer(tmp_path):
     energy_run(tmp_path / "energy.dat", 2e-12)
     figures = energy_post.measure(load(str(tmp_path / "energy.dat")), stimulus.energy_sequence())
     assert figures["read_pj"] == pytest.approx(2e-12 * VDD * 1e12, rel=1e-3)
+
+
+def test_energy_breakdown_known_answer(tmp_path):
+    charges = {"timing": 0.4e-12, "sense": 0.3e-12, "restore": 0.1e-12, "output": 0.2e-12}
+    energy_run(tmp_path / "energy.dat", 2e-12, block_charges=charges)
+    figures = energy_post.measure(load(str(tmp_path / "energy.dat")), stimulus.energy_sequence())
+    assert figures["timing_pj"] == pytest.approx(0.4 * VDD, rel=1e-3)
+    assert figures["sense_pj"] == pytest.approx(0.3 * VDD, rel=1e-3)
+    assert figures["decoder_pj"] == pytest.approx(0, abs=1e-6)
+    assert figures["columns_pj"] == pytest.approx(0.6 * VDD, rel=1e-3)
+    assert figures["other_pj"] == pytest.approx(1.0 * VDD, rel=1e-3)
+
+
+def test_energy_without_a_block_ammeter_fails(tmp_path):
+    energy_run(tmp_path / "energy.dat", 2e-12)
+    lines = (tmp_path / "energy.dat").read_text().split("\n")
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if name != "i(v.xdut.xcol7.vsense)"]
+    (tmp_path / "energy.dat").write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines if line.strip()) + "\n")
+    assert energy_post.main([str(tmp_path)]) == 1
 
 
 def test_energy_needs_toggling_outputs(tmp_path):

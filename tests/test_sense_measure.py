@@ -123,15 +123,15 @@ def test_bisect_without_change_raises():
         sense_measure.bisect(lambda x: x > 0, 60.0, -60.0, 10)
 
 
-@pytest.mark.parametrize("offset", [4.2, -7.9])
+@pytest.mark.parametrize("offset", [4.2, -7.9, 72.5, -131.0])
 def test_offset_from_session(offset):
-    found = sense_measure.offset_mv(FakeSession(offset), 1.2, 4.0, steps=12)
+    found = sense_measure.offset_mv(FakeSession(offset), 1.2, 4.0)
     assert found == pytest.approx(offset, abs=0.05)
 
 
 def test_offset_out_of_range_raises():
     with pytest.raises(sense_measure.MeasurementError):
-        sense_measure.offset_mv(FakeSession(75.0), 1.2, 4.0)
+        sense_measure.offset_mv(FakeSession(175.0), 1.2, 4.0)
 
 
 # split and figures

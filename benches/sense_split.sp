@@ -5,6 +5,7 @@ Bitline split at sense enable on a column slice
 .include $root/spice/control.sp
 .include $root/spice/decoder.sp
 .include $root/spice/column.sp
+.include $root/spice/core_columns.sp
 
 .param period=10n
 
@@ -35,31 +36,30 @@ xa3 A CLKI RST AQ3 vdd vss mt_dff
 xd D CLKI RST DQ vdd vss mt_dff
 xdecoder AQ0 AQ1 AQ2 AQ3 WLEN RST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 vdd vss mt_decoder
 
-* replica column with its wire
+* Replica column and one data column, schematic cells with the wire that the extracted core gives its lines
 xreplica RWL RBL vdd vss mt_replicacolumn
-crbl RBL vss 3f
-crwl RWL vss 2f
+crbl RBL vss 2.3f
+crwl RWL vss 0.4f
 
-* data column with its bitline and word line wire
 xcolumn WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB vdd vss mt_column
-cbl BL vss 12f
-cblb BLB vss 12f
-cwl0 WL0 vss 7f
-cwl1 WL1 vss 7f
-cwl2 WL2 vss 7f
-cwl3 WL3 vss 7f
-cwl4 WL4 vss 7f
-cwl5 WL5 vss 7f
-cwl6 WL6 vss 7f
-cwl7 WL7 vss 7f
-cwl8 WL8 vss 7f
-cwl9 WL9 vss 7f
-cwl10 WL10 vss 7f
-cwl11 WL11 vss 7f
-cwl12 WL12 vss 7f
-cwl13 WL13 vss 7f
-cwl14 WL14 vss 7f
-cwl15 WL15 vss 7f
+cbl BL vss 17.5f
+cblb BLB vss 17.5f
+cwl0 WL0 vss 4.5f
+cwl1 WL1 vss 4.5f
+cwl2 WL2 vss 4.5f
+cwl3 WL3 vss 4.5f
+cwl4 WL4 vss 4.5f
+cwl5 WL5 vss 4.5f
+cwl6 WL6 vss 4.5f
+cwl7 WL7 vss 4.5f
+cwl8 WL8 vss 4.5f
+cwl9 WL9 vss 4.5f
+cwl10 WL10 vss 4.5f
+cwl11 WL11 vss 4.5f
+cwl12 WL12 vss 4.5f
+cwl13 WL13 vss 4.5f
+cwl14 WL14 vss 4.5f
+cwl15 WL15 vss 4.5f
 
 * the other 15 data cells and the dummy cell on row 0
 xrow0 WL0 vdd vss mt_dummycell
@@ -82,6 +82,12 @@ xrow15 WL0 vdd vss mt_dummycell
 * column periphery, and the other 15 columns as loads on its controls
 xcolio BL BLB PREB WEN DQ SAE RST Q vdd vdd vss mt_colio
 xqload q_load Q vdd vss sg13g2_inv_1
+cqload Q vss 20f
+
+* the other 15 columns' share of the SAE, PREB and WEN wire
+csaeload SAE vss 6f
+cpreload PREB vss 6f
+cwenload WEN vss 6f
 xpre1 PREB vdd vdd vdd mt_precharge
 xwd1 WEN vss vdd vdd vdd vss mt_writedrv
 xsa1 SAE vdd vdd outp1 outn1 vdd vss mt_strongarm

@@ -207,3 +207,92 @@ Tried and dropped:
 - A sense offset step limit of 10 ps in place of 2 ps moved the offset by
   1.4 mV of 22.
 
+CI over its CPU aim
+-------------------
+
+The whole signoff run took 699 CPU-minutes in the clean-clone CI run of
+219bf23, against an aim of 240 and a ceiling of 400, before the extracted
+core adds its wire capacitance to every macro cycle. Each lever below was
+kept only where every figure stayed within 1% of the run before it at tt,
+ss and ff. The runs were taken on the 8-core EPYC host with four jobs of
+other work beside them (load 6 to 10), so their CPU times read high.
+
+1. Trapezoidal integration from the first accepted edge to the last access,
+   gear again for every sleep, wake and monitor cycle. On the access deck the
+   access moved from 2.3981 to 2.3879 ns at ss and from 1.0814 to 1.0791 ns
+   at ff, and the run took 365 in place of 441 CPU-seconds at ff, although
+   only half of its 12 cycles are accesses. The pattern deck with reltol
+   3e-4 in its accesses gave 0 errors at tt, ss and ff with the sleep current
+   (1.1306 uA at ff), wake (39.62 ns at ss), VDDP (0.63 mV) and VDDA
+   (1.07 mV) figures of the run of 219bf23, in 2,070 to 2,100 CPU-seconds,
+   against about 46 CPU-minutes there.
+2. The lowest bench, which only the stretch row trim_near_lowest reads, left
+   the CI run for ``make lowest`` (configuration sweeps/lowest.toml). That
+   was about 150 to 200 CPU-minutes of the run of 219bf23.
+
+Tried and dropped:
+
+- Trapezoidal integration at reltol 1e-3 in the accesses stopped with
+  "timestep too small" at node vddboard, at 221 ns at tt and 61.9 ns at ss,
+  as gear at 1e-3 had.
+- Trapezoidal integration in the trim search took 8.97 in place of
+  11.28 CPU-minutes at ss with the same codes and counts, but moved
+  step_over_span from 1.611 to 1.643 (2.0%). The search's cost is its length:
+  at ss it took 25,072 time points over 116 cycles, about 140 in each cycle
+  with TRIM low (set by the 100 ps step limit and the two clock edges) and
+  290 to 430 in each measuring cycle, and one supply step takes about 12
+  cycles of the controller's handshake and two captures.
+- The monitor block bench at a 50 ps step limit with trapezoidal integration
+  at reltol 1e-4 took 190 to 200 in place of about 410 CPU-seconds, but moved
+  the step at ff from 0.2067 to 0.1956 ns (5%); a 20 ps limit at tt still
+  moved step_per_span by 1.1%. The bench keeps its 10 ps step.
+
+Inputs forward-biased the collapsed periphery in sleep
+------------------------------------------------------
+
+The input registers took A, D, CE and WE straight into their input pass
+gates (mt_dff M5/M6), whose PMOS sits in the VDDP n-well. In sleep VDDP is
+pulled to 0 V, so a pin held at 1 forward-biased that p+ diffusion into the
+well. Four registers on the power block in sleep at ff, 85 C, 1.32 V drew
+429 uA from the pins with every pin high, and VDDP rose to 0.44 V. CLK, TRIM
+and PAD[3:0] reach only gates, and SLEEP stays on VDD. Fix: mt_dff takes its
+pin through a minimum inverter (0.3/0.15 um), so that a pin meets only
+gates. To keep Q in phase and at 0 after reset, the master gate became a NOR
+on the reset followed by an inverter, and the reset inverter was dropped.
+The same deck then drew 0.17 nA from the pins and VDDP stayed at 0.3 mV.
+Clock to Q at ss, -20 C, 1.08 V moved by under 5 ps, and setup grew to 75 ps
+against inputs that move 5 ns ahead of the edge. The pattern bench now holds
+A, D, WE and TRIM at 1 through its sleep window.
+
+Far bitline floated during a write
+----------------------------------
+
+The write driver is NMOS only and the precharge is off through the write,
+so nothing held the bitline that is not pulled down. The word line rises
+about 180 ps before WEN, so the cell reads for that time and discharges the
+far bitline before the driver flips it. On a column slice with the real
+timing chain the far bitline fell to 0.49 V at ss, 1.08 V, -20 C and stayed
+under 90% of the supply for 5.7 ns, and to 0.37 V for 10.8 ns at sf, 0.90 V,
+50 MHz. Fix: two cross-coupled 0.5 um PMOS in mt_writedrv pull the far
+bitline to VDDP while the other is low. It now dips to 0.60 V (ss) and
+0.47 V (sf) before the flip, as on any read, and is back above 90% of the
+supply within 0.50 and 0.70 ns. The word line still leads WEN by about
+180 ps.
+
+Core layout
+-----------
+
+- Neighbouring bitlines coupled into the read pair. With the columns side by
+  side, BLB0 and BL1 ran 0.32 um apart on Metal2 and shared 8.5 fF of about
+  15 fF a line, and a neighbour's read pulled BLB0 to about 0.6 V. A grounded
+  Metal2 shield now runs between every pair of columns, which widened the
+  cell from 1.94 to 2.24 um and cut that coupling to 0.3 fF.
+- The replica bitline carried about half a data bitline's wire capacitance
+  per cell, with only static lines beside it, so RBL fell too fast (61 mV of
+  split at its crossing at tt with four cells). The replica column now has
+  the same shields on both sides, so the ratio follows the cell count.
+- The core bench began with a false split. Started with ``uic`` on a ramping
+  rail, the floating bitlines were lifted above the supply through their
+  coupling (RBL reached 1.94 V) and BL0 and BLB0 began 30 mV apart. The rail
+  now starts charged.
+

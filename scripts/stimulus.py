@@ -63,8 +63,11 @@ def pattern_sequence():
     seq += wake_then()
     seq += write_words() + read_words()
     seq += idle(1)
-    # sleep with the clock stopped for the leakage window
-    seq += idle(3, sleep=1) + idle(4, sleep=1, clock=0) + idle(1, sleep=1)
+    # Sleep with the clock stopped for the leakage window. The data, address, write and trim pins sit at 1, so
+    # that any path from a pin into the collapsed periphery shows in the sleep current and in VDDP. They fall a
+    # cycle before the wake.
+    high = {"we": 1, "address": WORDS - 1, "data": MASK, "trim": 1}
+    seq += idle(3, sleep=1, **high) + idle(4, sleep=1, clock=0, **high) + idle(1, sleep=1)
     seq += wake_then()
     seq += read_words("retention")
     seq += write_words(inverse=True) + read_words()
@@ -109,11 +112,14 @@ def energy_sequence(reads=8):
 SEQUENCES = {"pattern": pattern_sequence, "function": function_sequence, "checkerboard": checkerboard_sequence,
              "access": access_sequence, "energy": energy_sequence}
 
-# Gear at reltol 1e-4 carries the supply ramp, every sleep and wake and the monitor's cycles. The reads and writes
-# of the benches that count bits run at 3e-4, which took 1.5 times less CPU there; 1e-3 stopped on 'timestep too
-# small' at ff and 0.85 V. The access and energy benches time and integrate, and stay at 1e-4 throughout.
-TIGHT_RELTOL = 1e-4
-LOOSE_RELTOL = 3e-4
+# Gear at reltol 1e-4 carries the supply ramp, every sleep and wake and the monitor's cycles. Trapezoidal
+# integration from the first accepted edge to the last access took 29% fewer iterations a cycle, with clock to Q
+# within 0.4% of a reltol 2e-5 run at tt, ss and ff; through the wake in-rush it stopped at ss. The reads and
+# writes of the benches that count bits also loosen reltol to 3e-4; 1e-3 stopped on 'timestep too small' at ff
+# and 0.85 V. The access and energy benches time and integrate, and keep 1e-4.
+WAKE_SOLVER = ("gear", 1e-4)
+ACCESS_SOLVER = ("trap", 1e-4)
+LOOSE_ACCESS_SOLVER = ("trap", 3e-4)
 LOOSE_BENCHES = ("pattern", "function", "checkerboard")
 
 
@@ -178,21 +184,31 @@ POWER_UP_KICK = 0.2
 POWER_UP_SEED = 1
 
 
-def power_up_state(seed=POWER_UP_SEED):
+def cell_node(column, row, side, extracted=True):
+    """A storage node of the core, as the extracted core names it (flat) or as the schematic does."""
+    separator = "_" if extracted else "."
+    return f"xdut.xarray.xcore.x{column}{separator}x{row}{separator}{side}"
+
+
+def power_up_state(seed=POWER_UP_SEED, extracted=True):
     """Initial charge on the storage nodes, one random side of each pair.
 
     Real cells settle at power-up by their own mismatch; the schematic cells are
     identical and start together from 0 V, so without this they hang near the
     metastable point and later resolve all at once, which stalls the solver.
-    The column latches need no charge: the wake reset clears them.
+    The column latches need no charge: the wake reset clears them. The monitor's output latch has no clear, and
+    its word line load cells are cells like the array's.
     """
     draw = random.Random(seed)
     pairs = []
-    core = "xdut.xarray.xcore"
-    for column in range(BITS):
-        pairs += [(f"{core}.xc{column}.x{row}.q", f"{core}.xc{column}.x{row}.qb") for row in range(WORDS)]
-    pairs += [(f"{core}.xdummy.x{row}.q", f"{core}.xdummy.x{row}.qb") for row in range(WORDS)]
-    pairs += [(f"xdut.xmonitor.xlatch{stage}.x", f"xdut.xmonitor.xlatch{stage}.xb") for stage in range(BITS)]
+    for column in [f"c{bit}" for bit in range(BITS)] + ["dummy"]:
+        pairs += [(cell_node(column, row, "q", extracted), cell_node(column, row, "qb", extracted))
+                  for row in range(WORDS)]
+    monitor = "xdut.xmonitor"
+    pairs += [(f"{monitor}.xlatch{stage}.x", f"{monitor}.xlatch{stage}.xb") for stage in range(BITS)]
+    # added after the array and gauge so that their draws stay as they were
+    pairs += [(f"{monitor}.xwordload{cell}.q", f"{monitor}.xwordload{cell}.qb") for cell in range(1, WORDS + 1)]
+    pairs += [(f"{monitor}.read", f"{monitor}.xoutput.qb")]
     lines = []
     for first, second in pairs:
         high, low = (first, second) if draw.random() < 0.5 else (second, first)
@@ -201,44 +217,45 @@ def power_up_state(seed=POWER_UP_SEED):
 
 
 def tight_cycles(seq):
-    """True for each cycle run at the tight tolerance: every cycle but the reads and writes."""
+    """True for each cycle run with the wake solver: every cycle but the reads and writes."""
     return [not c.ce for c in seq]
 
 
-def tolerance_switches(seq):
-    """(cycle count from time 0, reltol) at each change of tolerance after the start, which is tight."""
+def solver_switches(seq, bench):
+    """(cycle count from time 0, (method, reltol)) at each change of solver after the start, which is the wake's."""
     tight = tight_cycles(seq)
     if not tight or not tight[0]:
         raise ValueError("a sequence starts with an idle or sleep cycle, for the supply ramp")
+    access = LOOSE_ACCESS_SOLVER if bench in LOOSE_BENCHES else ACCESS_SOLVER
     switches = []
     for k in range(1, len(seq)):
         if tight[k] != tight[k - 1]:
             # cycle k starts at the rising edge k + 1
-            switches.append((k + 1, TIGHT_RELTOL if tight[k] else LOOSE_RELTOL))
+            switches.append((k + 1, WAKE_SOLVER if tight[k] else access))
     return switches
 
 
 def control_text(bench, seq):
-    """The .control lines that run the transient, changing reltol where tolerance_switches says."""
-    switches = tolerance_switches(seq) if bench in LOOSE_BENCHES else []
-    lines = [f".csparam tol_switch{n}={{{cycles}*period_ns*1e-9}}" for n, (cycles, _) in enumerate(switches, 1)]
+    """The .control lines that run the transient, changing the solver where solver_switches says."""
+    switches = solver_switches(seq, bench)
+    lines = [f".csparam solver_switch{n}={{{cycles}*period_ns*1e-9}}" for n, (cycles, _) in enumerate(switches, 1)]
     lines += [".control"]
-    for n, (_, reltol) in enumerate(switches, 1):
-        lines += [f"stop when time > $&tol_switch{n}", "run" if n == 1 else "resume", "delete all",
-                  f"option reltol={reltol:g}"]
+    for n, (_, (method, reltol)) in enumerate(switches, 1):
+        lines += [f"stop when time > $&solver_switch{n}", "run" if n == 1 else "resume", "delete all",
+                  f"option method={method} reltol={reltol:g}"]
     lines += ["resume" if switches else "run", ".endc"]
     return lines
 
 
-def include_text(bench):
+def include_text(bench, extracted=True):
     seq = SEQUENCES[bench]()
     lines = [f"* {bench} stimulus, generated by scripts/stimulus.py; edit that file, not this one",
              f".param stop_cycles={stop_time(seq)}"]
     for name in inputs():
         lines.append(f"vs{name.lower()} s{name.lower()} 0 pwl({pwl(signal_levels(seq, name), change_phase(name))})")
     lines.append("* power-up state of the storage nodes")
-    lines += power_up_state()
-    lines.append("* the transient, run from here so that the tolerance follows the sequence")
+    lines += power_up_state(extracted=extracted)
+    lines.append("* the transient, run from here so that the solver follows the sequence")
     lines += control_text(bench, seq)
     return "\n".join(lines) + "\n"
 
@@ -274,9 +291,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(SEQUENCES))
     parser.add_argument("output")
+    parser.add_argument("--schematic-core", action="store_true",
+                        help="name the core's storage nodes as the schematic does, for signoff sim --schematic")
     args = parser.parse_args(argv)
     with open(args.output, "w") as handle:
-        handle.write(include_text(args.bench))
+        handle.write(include_text(args.bench, extracted=not args.schematic_core))
     return 0
 
 

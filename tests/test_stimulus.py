@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 import stimulus
@@ -11,42 +13,90 @@ def test_function_sequence_reads_checkerboard_then_inverse():
     assert len(stimulus.expected_reads(stimulus.checkerboard_sequence())) == 16
 
 
-def test_pattern_tolerance_switches():
-    # tight over the ramp and first wake, loose from the first write, tight from the idle cycle before the sleep
-    # to the first accepted edge after the second wake, loose again to the last read, and tight for the monitor
-    assert stimulus.tolerance_switches(stimulus.pattern_sequence()) == [(6, 3e-4), (38, 1e-4), (50, 3e-4),
-                                                                      (98, 1e-4)]
+GEAR = ("gear", 1e-4)
+LOOSE_TRAP = ("trap", 3e-4)
+TRAP = ("trap", 1e-4)
 
 
-def test_one_wake_sequences_loosen_for_the_accesses():
-    assert stimulus.tolerance_switches(stimulus.function_sequence()) == [(6, 3e-4), (70, 1e-4)]
-    assert stimulus.tolerance_switches(stimulus.checkerboard_sequence()) == [(6, 3e-4), (38, 1e-4)]
+def test_pattern_solver_switches():
+    # gear over the ramp and first wake, trapezoidal from the first write, gear from the idle cycle before the
+    # sleep to the first accepted edge after the second wake, trapezoidal again to the last read, gear for the
+    # monitor
+    assert stimulus.solver_switches(stimulus.pattern_sequence(), "pattern") == [
+        (6, LOOSE_TRAP), (38, GEAR), (50, LOOSE_TRAP), (98, GEAR)]
 
 
-def test_first_loose_edge_is_the_first_accepted_one():
+def test_one_wake_sequences_switch_for_the_accesses():
+    assert stimulus.solver_switches(stimulus.function_sequence(), "function") == [(6, LOOSE_TRAP), (70, GEAR)]
+    assert stimulus.solver_switches(stimulus.checkerboard_sequence(), "checkerboard") == [(6, LOOSE_TRAP),
+                                                                                        (38, GEAR)]
+
+
+def test_first_access_edge_is_the_first_accepted_one():
     seq = stimulus.pattern_sequence()
     first_access = next(k for k, c in enumerate(seq) if c.ce)
     fall = stimulus.sleep_fall_times(seq, 1.0)[0]
     accepted = [k + 1 for k in range(len(seq)) if k + 1 > fall][stimulus.WAKE_EDGES - 1]
-    assert stimulus.tolerance_switches(seq)[0][0] == accepted == first_access + 1
+    assert stimulus.solver_switches(seq, "pattern")[0][0] == accepted == first_access + 1
 
 
-def test_access_and_energy_stay_tight():
+def test_access_and_energy_keep_their_tolerance():
     for bench in ("access", "energy"):
-        assert stimulus.control_text(bench, stimulus.SEQUENCES[bench]()) == [".control", "run", ".endc"]
+        switches = stimulus.solver_switches(stimulus.SEQUENCES[bench](), bench)
+        assert [solver for _, solver in switches] == [TRAP, GEAR]
 
 
 def test_control_text_switches_in_order():
     lines = stimulus.control_text("pattern", stimulus.pattern_sequence())
-    assert lines[:4] == [".csparam tol_switch1={6*period_ns*1e-9}", ".csparam tol_switch2={38*period_ns*1e-9}",
-                         ".csparam tol_switch3={50*period_ns*1e-9}", ".csparam tol_switch4={98*period_ns*1e-9}"]
+    assert lines[:4] == [".csparam solver_switch1={6*period_ns*1e-9}", ".csparam solver_switch2={38*period_ns*1e-9}",
+                         ".csparam solver_switch3={50*period_ns*1e-9}", ".csparam solver_switch4={98*period_ns*1e-9}"]
     body = lines[lines.index(".control"):]
     assert body.count("run") == 1 and body.count("resume") == 4
-    assert [line for line in body if line.startswith("option")] == ["option reltol=0.0003", "option reltol=0.0001",
-                                                                  "option reltol=0.0003", "option reltol=0.0001"]
-    assert body.index("run") < body.index("option reltol=0.0003") < body.index("stop when time > $&tol_switch2")
+    assert [line for line in body if line.startswith("option")] == [
+        "option method=trap reltol=0.0003", "option method=gear reltol=0.0001",
+        "option method=trap reltol=0.0003", "option method=gear reltol=0.0001"]
+    assert body.index("run") < body.index("option method=trap reltol=0.0003") < body.index(
+        "stop when time > $&solver_switch2")
+
+
+def test_power_up_state_seeds_the_monitor_and_keeps_the_array_draws():
+    lines = stimulus.power_up_state()
+    assert len(lines) == 16 * 16 + 16 + 16 + 16 + 1
+    assert sum("xdut.xmonitor.xwordload" in line for line in lines) == 16
+    assert any("xdut.xmonitor.xoutput.qb" in line for line in lines)
+    # each pair has one side at the kick and the other at 0
+    assert all(line.count("=0.2") == 1 and line.endswith("=0") for line in lines)
 
 
 def test_sequence_that_starts_with_an_access_is_refused():
     with pytest.raises(ValueError):
-        stimulus.tolerance_switches(stimulus.read_words() + stimulus.pattern_sequence())
+        stimulus.solver_switches(stimulus.read_words() + stimulus.pattern_sequence(), "pattern")
+
+
+def test_pattern_holds_the_pins_high_through_the_sleep_window():
+    seq = stimulus.pattern_sequence()
+    window = [k for k, c in enumerate(seq) if c.sleep and not c.clock]
+    for name in ["WE", "TRIM", "A0", "A3", "D0", "D15"]:
+        levels = stimulus.signal_levels(seq, name)
+        assert all(levels[k] == 1 for k in window), name
+    # low again for the cycle before the wake, and CE low throughout the sleep
+    last_sleep = max(k for k, c in enumerate(seq) if c.sleep)
+    assert stimulus.signal_levels(seq, "D5")[last_sleep] == 0
+    assert not any(c.ce for c in seq if c.sleep)
+    # no read is expected in the sleep cycles
+    assert all(not seq[k].sleep for k, *_ in stimulus.expected_reads(seq))
+
+
+def test_core_nodes_follow_the_extracted_or_schematic_names():
+    assert stimulus.cell_node("c3", 12, "qb") == "xdut.xarray.xcore.xc3_x12_qb"
+    assert stimulus.cell_node("c3", 12, "qb", extracted=False) == "xdut.xarray.xcore.xc3.x12.qb"
+    assert stimulus.cell_node("dummy", 0, "q") == "xdut.xarray.xcore.xdummy_x0_q"
+    extracted = stimulus.power_up_state()
+    schematic = stimulus.power_up_state(extracted=False)
+    # same draws, other names
+    def high_side(line):
+        return re.split(r"[._]", re.search(r"v\(([^)]*)\)=0\.2", line).group(1))[-1]
+    assert [high_side(line) for line in extracted] == [high_side(line) for line in schematic]
+    assert {high_side(line) for line in extracted[:272]} == {"q", "qb"}
+    assert "v(xdut.xarray.xcore.xc0_x0_q)" in "".join(extracted)
+    assert "v(xdut.xarray.xcore.xc0.x0.q)" in "".join(schematic)

@@ -74,7 +74,8 @@ until the first accepted access after it falls. When SLEEP falls the
 periphery powers up in two steps and the reset is released by a two-flop
 synchronizer on CLK. The first access is accepted at the fourth rising edge of
 CLK after SLEEP falls, at any supply from 0.90 to 1.32 V. CLK may stop during
-sleep.
+sleep. The other inputs may sit at either level in sleep, since every pin
+enters the powered-off periphery through a gate.
 
 Trim procedure
 --------------

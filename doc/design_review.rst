@@ -161,6 +161,106 @@ Second review
      - major
      - No bench reads GAUGE at the macro's pins with TRIM at 1, so a reversed
        bus or wrong isolation polarity at the top level passes every row.
-     - Not built yet.
-     - listed in signoff/pending: a few TRIM cycles in the pattern bench,
-       compared with the stand-alone monitor.
+     - The pattern bench ends with two monitor measurements and reads GAUGE
+       at the pins as a thermometer code of at least the guard. A partial
+       reading compared bit by bit with the stand-alone monitor is not built
+       yet.
+     - pattern bench, project row gauge_at_pins; the partial comparison is
+       listed in signoff/pending (gauge_partial_at_pins).
+
+Third review
+------------
+
+The third review read the landed netlists, failure notes and waveforms, and
+ran the netlists on decks and sequences of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - critical
+     - A pin held at 1 in sleep forward-biases the input pass gate of mt_dff
+       into the collapsed VDDP well: four registers drew 429 uA from the pins
+       at ff, 85 C, 1.32 V, and VDDP rose to 0.44 V. The pattern bench held
+       every input at 0 in sleep, so no row saw it.
+     - Each register takes its pin through a minimum inverter, so a pin meets
+       only gates. CLK, TRIM and PAD already did.
+     - pattern bench with A, D, WE and TRIM at 1 through the sleep window
+       (rows sleep_leakage and vddp_collapsed).
+   * - T2
+     - major
+     - The replica trips with RBL near 0.1 VDD and the word line falls four
+       stages later, so the split at SAE is 0.75 V at ss, the low bitline
+       reaches 50 mV on every read, and restoring it costs about 0.4 pJ.
+     - A skewed trip inverter, the word line cut through the enable rail of
+       the drivers, and two cells on RBL. The split at SAE is now 280 to
+       415 mV, and the sense amplifier is sized for it.
+     - access bench (split_at_sae_mv, bitline_low_mv) at every corner through
+       the project row bitline_split; sense rows.
+   * - T3
+     - major
+     - Read energy sat at 2.91 pJ against 3 pJ before the wire of the drawn
+       core and the missing loads were in.
+     - Resized sense amplifier, precharge and SAE driver, unit predecode
+       drivers. 2.38 pJ on the schematic with every load in.
+     - energy bench at tt with the breakdown per block.
+   * - T4
+     - major
+     - No wire load on SAE, PREB, WEN, the predecode lines or the clock, and
+       Q loaded by one kit inverter. The decoder copy arrived 40 ps before the
+       selected predecode line at ss.
+     - Estimated loads added, 20 fF on each Q, and the enable is the
+       drivers' rail. The row-change guard is 320 ps at ss, -20 C.
+     - access bench (row_guard_ps).
+   * - T5
+     - major
+     - The undriven bitline floated at 0.49 V through a write at ss, 1.08 V,
+       and at 0.37 V at sf, 0.90 V, with the cell's 1 held by its minimum
+       pull-up.
+     - Cross-coupled PMOS in the write driver hold it at VDDP. The word line
+       still leads WEN by about 180 ps.
+     - function rows at every corner; the WEN lead is listed in
+       signoff/pending (write_wen_lead).
+   * - T6
+     - major
+     - With another power-up seed the whole macro at sf stopped with
+       "timestep too small" during the wake in-rush, because the monitor's
+       sixteen word line load cells and its output latch had no start charge.
+     - Every storage node of the monitor now gets its seeded start charge.
+     - pattern and trim benches; the runs at sf and ss with two more seeds
+       outside CI are listed in signoff/pending (power_up_seeds).
+   * - T7
+     - major
+     - The synthesizer no longer copies the retimed read path (trip gate,
+       word line cut, replica bitline, SAE load, split reference), and never
+       copied the enable path, so its supply and corner tracking is not
+       shown.
+     - Open.
+     - listed in signoff/pending (synthesizer_copy).
+   * - T8
+     - major
+     - The trim locks where the padding says, not where the read path fails:
+       at ss 74% of the synthesized edge is padding, and PAD was chosen to
+       make the ss search lock above the floor.
+     - Open. PAD is to be characterized against the read path's own limit.
+     - listed in signoff/pending (trim_lock_every_corner, trim_temperature).
+   * - T9
+     - minor
+     - The sense rows run at each corner's own supply, while four corners run
+       at 0.90 V after trim.
+     - Open.
+     - listed in signoff/pending (sense_at_trimmed_supply).
+   * - T10
+     - major
+     - The whole signoff run took 699 CPU-minutes, against an aim of 240.
+     - Trapezoidal accesses and the lowest sweep as a make target; see
+       doc/failures.rst (CI over its CPU aim).
+     - the CPU time of each clean-clone CI run in the README; cpu_aim in
+       signoff/pending while it is over.
+

@@ -79,6 +79,19 @@ The specification's limit is 3 pJ for a 16-bit read at tt, 1.2 V, 27 C.
    word line kill (16-unit enable driver, 2 um driver pull-down) gave 3.03 pJ
    and was dropped too. The energy row is met at 2.87 pJ (signoff sim energy
    at tt), with little margin.
+5. 2.93 pJ at tt before the read was retimed, with an ammeter on each block:
+   timing 0.69, decoder 0.12, array 0.03, bitline restore 0.43, sense
+   amplifiers 0.94, latches 0.16, output 0.30 and the rest (registers, power,
+   monitor) 0.26 pJ.
+6. 3.04 pJ once the read was retimed (low bitline near 0.55 V) and the
+   missing loads were added: 20 fF on each Q took the output drivers from
+   0.30 to 0.54 pJ. The restore fell from 0.43 to 0.17 pJ, but the sense
+   amplifiers and the timing block were untouched. Fix: the StrongARM sized
+   for the split it gets (input pair 1.5 um by 0.25 um, latch pairs of
+   0.25 um2, 1 um tail, smaller reset and output devices), 0.6 um precharge
+   devices, two 4-unit SAE inverters in place of one 16-unit, unit predecode
+   drivers. The steps gave 2.61, 2.53 and 2.38 pJ (signoff sim energy at tt,
+   schematic core with estimated wire).
 
 Sense amplifier offset
 ----------------------
@@ -295,4 +308,48 @@ Core layout
   rail, the floating bitlines were lifted above the supply through their
   coupling (RBL reached 1.94 V) and BL0 and BLB0 began 30 mV apart. The rail
   now starts charged.
+
+Replica trips late and the read is full swing
+---------------------------------------------
+
+The replica bitline tripped a NOR whose series pull-up turned only with RBL
+near 0.1 VDD, and the word line was cut four stages after it (enable NAND3,
+enable buffer, row NAND3, driver). The split at SAE was 0.75 V at ss and the
+low bitline reached 50 mV on every read. RBL carried a whole precharge cell
+and four cells, so its ratio to a bitline was near 1/3. Fix: the trip gate
+is one skewed inverter (3 um over 0.3 um) that turns near half the supply,
+with the reset moved to the SAE NAND2. The word line enable is also the
+supply rail of the row drivers, and the trip pulls it down through one NOR,
+so a word line falls three stages after the trip. RBL carries two cells and
+one side of a precharge. The access bench then gave a split at SAE of 281 to
+293 mV and a low bitline of 0.68 V at ss with the extracted core.
+
+Two attempts failed first. A five-unit series stack in the trip NOR, to trip
+higher, loaded RBL so much that the split at the trip grew to 0.2 V while the
+gate still lagged RBL by 70 to 130 ps. The replica word line driver on VDD,
+with the rows on the enable rail, let RWL lead the word lines by 60 ps, which
+does not track the cell, so RWL moved onto the same rail.
+
+The split cannot come down to the 100 to 150 mV that the MAETRIM
+architecture aimed for with this cell: a minimum lv access device slews the
+bitline at about 1.6 V/ns at ss and 2.6 V/ns at tt, and the trip, enable NOR
+and word line take 100 to 150 ps after RBL crosses half the supply. A ff
+sense sample then lost its offset outside the bisection range of 60 mV, so
+the range is now 150 mV, half the smallest split.
+
+Decoder copy ahead of the predecode line
+----------------------------------------
+
+With no wire on the predecode lines the decoder copy arrived 40 ps before
+the selected predecode line at ss. With 8 fF on each predecode line and the
+enable as the drivers' rail, the enable rises 320 ps after the last
+predecode line at ss, -20 C, printed by the access bench as row_guard_ps.
+
+Core bench cells held on the schematic
+--------------------------------------
+
+The core bench loads RBL with the macro's trip gate and precharge. Listed as
+cells without a layout, they held the core's row to the schematic. Their
+netlists now come in through the configuration's SPICE includes, so that
+only the core is a drawn cell and its row is judged extracted.
 

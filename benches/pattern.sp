@@ -1,16 +1,16 @@
 * MAETRIM pattern: checkerboard, sleep and wake, read back, inverse, a gauge reading, at {period_ns} and {vdd}
 .param period_ns=10
-.param max_step_ns=1
 .include $ROOT/benches/macro_io.inc
 .include $ROOT/build/stimulus/pattern.inc
 
-* KLU for speed; gear and a tight reltol carry the power-up of hundreds of latches. The stimulus include
-* loosens reltol for the reads and writes.
-.option klu method=gear reltol=1e-4
+* KLU for speed, gear through the supply ramp, the power-up sleep and the first wake. At reltol 1e-4 the sf
+* runs at 0.90 and 1.08 V stopped there on 'timestep too small' at node vddboard, so the ramp takes 3e-5.
+* The stimulus include switches the solver for the accesses and every later sleep and wake.
+.option klu method=gear reltol=3e-5
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.vddp) v(xdut.vdda) v(vret) i(vidd) i(viret) v(sleep) v(periodmark) v(supplymark)
 + v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15)
-.tran 100p {stop_cycles*period_ns*1e-9} 0 {max_step_ns*1e-9} uic
+.tran 100p {stop_cycles*period_ns*1e-9} 0 1n uic
 
 * the stimulus include runs the transient; this block writes the waveforms after it
 .control

@@ -353,3 +353,21 @@ cells without a layout, they held the core's row to the schematic. Their
 netlists now come in through the configuration's SPICE includes, so that
 only the core is a drawn cell and its row is judged extracted.
 
+Power-up at sf after the retime
+-------------------------------
+
+In the clean-clone CI run of b4e9114 the sf pattern run (1.08 V) and the sf
+function run of the trim bench (0.90 V) stopped with "timestep too small" at
+node vddboard at 18.5 and 16.7 ns, in the power-up sleep, before any access.
+The other corners passed. On a 40 ns deck of the 0.90 V case the stop came at
+the same instant with itl4=100, gmin=1e-10, maxord=2, a looser pivot and a
+50 mohm series resistance on the board capacitor, so it is no convergence
+limit of one node. It went away with a 500 or 200 ps step limit, and also with
+one seeded node pair dropped, so the run sits on the edge of a numerical
+stall that any change of the time grid moves. A 500 ps limit then stopped the
+ss function run at 1.02 V at 28.9 ns, in the first wake. The pattern deck now
+runs the supply ramp, the power-up sleep and the first wake at reltol 3e-5
+(gear); the accesses and every later sleep and wake keep their solvers. That
+passed both 40 and 60 ns decks, with about six times the time points over the
+first five cycles.
+

@@ -112,7 +112,8 @@ def energy_sequence(reads=8):
 SEQUENCES = {"pattern": pattern_sequence, "function": function_sequence, "checkerboard": checkerboard_sequence,
              "access": access_sequence, "energy": energy_sequence}
 
-# Gear at reltol 1e-4 carries the supply ramp, every sleep and wake and the monitor's cycles. Trapezoidal
+# Gear carries the supply ramp and first wake (at the deck's own reltol), every later sleep and wake and the
+# monitor's cycles (at 1e-4). Trapezoidal
 # integration from the first accepted edge to the last access took 29% fewer iterations a cycle, with clock to Q
 # within 0.4% of a reltol 2e-5 run at tt, ss and ff; through the wake in-rush it stopped at ss. The reads and
 # writes of the benches that count bits also loosen reltol to 3e-4; 1e-3 stopped on 'timestep too small' at ff

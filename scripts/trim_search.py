@@ -27,9 +27,6 @@ SETTLE_NS = 15
 RESET_NS = 12
 START_NS = 25
 STEP_CYCLES = 20
-# Runs at a trimmed supply take a 500 ps step limit: with 1 ns the sf function run at 0.90 V stopped on
-# 'timestep too small' at node vddboard during the power-up sleep.
-TRIMMED_MAX_STEP_NS = 0.5
 
 
 
@@ -215,8 +212,7 @@ def pattern_deck(folder, vdd, sequence):
     lines = [line for line in lines if not re.match(r"(?i)\s*\.end\s*$", line)]
     deck = folder / "pattern.sp"
     deck.write_text("\n".join([f"* MAETRIM pattern at {vdd:.3f} V", f".include {os.environ['SIGNOFF_HEADER']}",
-                               f".include {os.environ['SIGNOFF_NETLIST']}", *lines, f".param vdd={vdd:.4f}",
-                               f".param max_step_ns={TRIMMED_MAX_STEP_NS:g}", ".end", ""]))
+                               f".include {os.environ['SIGNOFF_NETLIST']}", *lines, f".param vdd={vdd:.4f}", ".end", ""]))
     return deck
 
 

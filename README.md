@@ -43,47 +43,66 @@ gauge reads fewer stages than a guard count, then steps back up once.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 219bf23
-(the whole `signoff run signoff/maetrim.toml`, SIGNOFF OPEN). The figures are
-on the schematic netlists with estimated wire loads on the core: no figure
-comes from an extracted layout yet, and the real-number model is not built yet.
+The figures below come from `.ci/run` on a clean clone of commit b4e9114
+(the whole `signoff run` of signoff/core.toml and signoff/maetrim.toml). That
+run ended in SIGNOFF FAIL: at sf the pattern, access and trim-function runs
+stopped with "timestep too small" in the power-up sleep, before any access, so
+the sf figures of those benches are missing. The ramp and first wake now run
+at reltol 3e-5 (doc/failures.rst, Power-up at sf after the retime); no whole
+CI run has been made since. The core is drawn and every macro bench simulates
+its extracted netlist (capacitance only); the periphery is on the schematic
+with estimated wire loads. The real-number model is not built yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: checkerboard and inverse at 100 MHz | 0 bits | 0 | tt | met |
-| function: the same at every corner | 0 bits | 0 | tt, ss, ff, sf, fs | met on the schematic; the row asks for the extracted array |
-| retention at 0.7 V | 0 bits | 0 | every corner | met |
-| sleep_leakage | 2 uA | 1.13 uA | ff, 85 C | met |
-| wake, sleep release to first correct read | 50 ns | 39.6 ns | ss, -20 C | met |
-| access, clock to data | 5 ns | 2.41 ns | ss, 85 C (2.40 ns at -20 C) | met on the schematic; the row asks for extraction |
-| sense_margin, offset sigma over split | 0.1666 | 0.023 | ff (20 samples a corner) | met |
+| function, extracted array | 0 bits | 0 | tt, ss, ff, fs | met; sf not measured in that run |
+| retention at 0.7 V | 0 bits | 0 | tt, ss, ff, fs | met; sf not measured |
+| sleep_leakage, inputs at 1 in sleep | 2 uA | 1.09 uA | ff, 85 C | met |
+| wake, sleep release to first correct read | 50 ns | 40.0 ns | ss, -20 C | met |
+| access, clock to data, extracted array | 5 ns | 2.81 ns | ss, 85 C (2.79 ns at -20 C) | met |
+| sense_margin, offset sigma over split | 0.1666 | about 0.089 | ff (20 samples a corner) | met |
 | trim_single_code | 1 | 1 | every corner | met |
-| trim_function at the trimmed supply | 0 bits | 0 | every corner (ss 1.02 V, the others 0.90 V) | met |
-| read_energy | 3 pJ | 2.91 pJ | tt | met |
+| trim_function at the trimmed supply | 0 bits | 0 | tt, ff, fs at 0.90 V, ss at 1.02 V | met; sf not measured |
+| read_energy, extracted array | 3 pJ | 2.40 pJ | tt | met |
 | model_access | 10% | | | the model is not built yet |
 | controller bench, reset, flow | | | | not built yet |
-| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: "timestep too small" at 1.99 us, in the monitor cycles |
-| trim_near_lowest (stretch) | 50 mV | 100 mV | every corner | missed: the checkerboard still passes 100 mV under the trimmed supply |
+| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: "timestep too small" at 463.5 ns |
+| trim_near_lowest (stretch) | 50 mV | | | not measured in CI; `make lowest` has not been run since 219bf23, which gave 100 mV |
 
 The project adds rows of its own:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vddp_collapsed, VDDP before wake | 100 mV | 0.63 mV | ff | met |
-| vdda_on_vret, VDDA against VRET before wake | 20 mV | 1.07 mV | ff | met |
-| gauge_at_pins, thermometer code at or above the guard | 0 | 0 (16 stages) | every corner | met |
+| vddp_collapsed, VDDP before wake | 100 mV | 0.76 mV | ff | met |
+| vdda_on_vret, VDDA against VRET before wake | 20 mV | 0.95 mV | ff | met |
+| gauge_at_pins | 0 | 0 (16 stages) | tt, ss, ff, fs | met |
 | wake_release_edges over the SLEEP phase sweep | 3 | 3 | 0.90 and 1.32 V | met |
-| wake_access_margin before the fourth edge | 2 ns | 8.75 ns | ss, 0.90 V | met |
+| wake_access_margin before the fourth edge | 2 ns | 8.74 ns | ss, 0.90 V | met |
 | wake_vddp_ready at the release | 95% | 99.99% | every corner | met |
-| trim_step_over_span | 1.2 | 1.05 | ff | missed, in signoff/pending |
+| bitline_split, largest split at SAE | 500 mV | 336 mV | fs | met; sf not measured |
+| monitor_gauge_full, monitor_gauge_bubbles | 16, 0 | 16, 0 | every corner | met |
+| trim_step_over_span | 1.2 | 1.06 | ff | missed, in signoff/pending |
 | trim_count_monotonic | 0 | 0 | every corner | met |
 | trim_locks_above_floor | 1 | 1 (code 6, 1.02 V) | ss | met |
+| core read_split (signoff/core.toml) | 50 mV | 144 mV | ss | met; DRC clean, LVS matched, SIGNOFF PASS |
 
-That `.ci/run` took 92 minutes of wall time and 699 CPU-minutes on an 8-core
-2.45 GHz EPYC host, against CI's limit of 120 minutes. Each pattern run took
-about 46 CPU-minutes and each trim search 10 to 12; doc/failures.rst (CI over
-its time limit) keeps the cuts that brought the whole run down from well over
-1,500 CPU-minutes.
+The drawn core is 43.3 by 54.4 um (2,357 um2), with 979 fF of wire
+capacitance in all. Extraction gives each bitline about 17.5 fF, against the
+12 fF estimated before. The read split at SAE is 280 to 340 mV over the
+corners and the lowest bitline of a read 0.68 V at ss, after the retimed read
+(doc/failures.rst). Read energy by block at tt: timing 0.61, decoder 0.09,
+array 0.01, bitline restore 0.14, write drivers 0.03, sense amplifiers 0.54,
+latches 0.16, output drivers 0.54, and the rest 0.27 pJ.
+
+That `.ci/run` took 105 minutes of wall time and 595 CPU-minutes (user and
+system, /usr/bin/time) on the 8-core 2.45 GHz EPYC host, against an aim of
+240 CPU-minutes and CI's limit of 120 minutes. Both read high: for its second
+half the host also ran up to a dozen other simulations, and the stretch run at
+0.90 V and 50 MHz ran for 49 minutes after its stop until it was ended by hand
+(the pattern bench now bounds a run at 60 minutes). The ramp and first wake at
+3e-5, added after that run, cost more time points in the first five cycles of
+every pattern and access run.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -91,7 +110,7 @@ Rows that are not met, and parts not built yet, are listed in
 ## Building and checking
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice 45, xschem, Icarus Verilog and `signoff`. `signoff` is the project's
+ngspice 45, xschem, Icarus Verilog, KLayout with its Python module and `signoff`. `signoff` is the project's
 sign-off tool: it runs the benches at every corner and holds each figure to the
 specification's limits in `signoff/maetrim.limits.toml`. Only its last line
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
@@ -104,19 +123,24 @@ make check    # builds everything, runs the tests and signoff run on each config
 
 `.ci/run` runs these two commands on a fresh clone. A single bench at one
 corner is run while designing with
-`signoff sim signoff/maetrim.toml pattern --corner tt`.
+`signoff sim signoff/maetrim.toml pattern --corner tt`. Two longer targets
+stay outside CI: `make lowest` runs the lowest-supply sweep for the stretch row
+trim_near_lowest at every corner (about 30 to 45 CPU-minutes a corner), and
+`make layout-png` renders doc/core_layout.png from the drawn core.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells, each device with the reason for its size |
-| spice/ | hand-written subcircuits above the leaf cells: core, array loads, decoder, timing, column, power, monitor, top level; `pad.sp` holds the characterized PAD code |
+| spice/ | hand-written subcircuits above the leaf cells: core and its columns, array, decoder, timing, column, power, monitor, top level; `pad.sp` holds the characterized PAD code |
+| layout/ | the KLayout script that draws the core, and the one that renders its picture |
 | rtl/ | the trim controller |
 | benches/ | ngspice decks and command benches |
 | scripts/ | stimulus generation and the measurements on bench output |
 | tests/ | pytest tests of the measurement code and the controller |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the macro's configuration, the core's, the locked limits and the pending list |
+| sweeps/ | the configuration of `make lowest` |
 | doc/ | design review, design failures, datasheet |
 
 ## Notes
@@ -124,21 +148,22 @@ corner is run while designing with
 - Simulation cost. On an 8-core 2.45 GHz EPYC host a 100 MHz cycle of the
   whole macro took about 28 CPU-seconds at reltol=1e-4 (KLU, gear, a 1 ns
   maximum step, only the measured nodes saved), against the 20 s budgeted in
-  the MAETRIM architecture (Verification plan). The reads and writes of the
-  bench runs that count bits use reltol=3e-4, and the supply ramp, each sleep
-  and wake and the monitor's cycles keep 1e-4, which the wake in-rush needs.
-  See doc/failures.rst (simulation cost, CI over its time limit).
+  the MAETRIM architecture (Verification plan). The accesses now run
+  trapezoidal (reltol 3e-4 where bits are counted, 1e-4 in the access and
+  energy benches), and gear carries the ramp and first wake at 3e-5 and every
+  later sleep, wake and monitor cycle at 1e-4. See doc/failures.rst
+  (simulation cost, CI over its time limit, CI over its CPU aim).
 - The first access after SLEEP falls is accepted at the fourth rising edge of
   CLK, one more than the architecture first gave, because SLEEP can fall inside the
   first synchronizer flop's window. CE must be 0 from before SLEEP rises until
   then.
-- The bitline split at sense enable is about 0.75 V at tt, far above the 100 to
-  150 mV that the architecture aimed for: a minimum lv access device still slews the
-  bitline at close to 3 V/ns, and the path from the replica trip to SAE takes
-  about 250 ps. The sense amplifier therefore does without offset-trimming
-  capacitors (offset sigma about 17 mV), which keeps the read energy under its
-  limit.
-- The sleep current is read with the clock stopped, once VDDP has collapsed
-  below 0.1 V and VDDA has settled within 20 mV of VRET.
+- The bitline split at sense enable is 280 to 340 mV, above the 100 to 150 mV
+  that the architecture aimed for: a minimum lv access device slews the bitline
+  at 1.6 to 2.6 V/ns, and the trip, enable and word line take 100 to 150 ps
+  after RBL crosses half the supply. The sense amplifier is sized for that
+  split (offset sigma 20 to 30 mV), which keeps the read energy at 2.4 pJ.
+- The sleep current is read with the clock stopped and A, D, WE and TRIM at 1,
+  once VDDP has collapsed below 0.1 V and VDDA has settled within 20 mV of
+  VRET. Every pin enters the powered-off periphery through a gate.
 - PAD is characterized at ss for a 100 MHz clock and kept in spice/pad.sp with
   the guard count; every bench and script reads it from there.

@@ -100,7 +100,7 @@ system, /usr/bin/time) on the 8-core 2.45 GHz EPYC host, against an aim of
 240 CPU-minutes and CI's limit of 120 minutes. Both read high: for its second
 half the host also ran up to a dozen other simulations, and the stretch run at
 0.90 V and 50 MHz ran for 49 minutes after its stop until it was ended by hand
-(the pattern bench now bounds a run at 60 minutes). The ramp and first wake at
+(the pattern bench now bounds a run at 70 minutes). The ramp and first wake at
 3e-5, added after that run, cost more time points in the first five cycles of
 every pattern and access run.
 

@@ -113,11 +113,10 @@ SEQUENCES = {"pattern": pattern_sequence, "function": function_sequence, "checke
              "access": access_sequence, "energy": energy_sequence}
 
 # Gear carries the supply ramp and first wake (at the deck's own reltol), every later sleep and wake and the
-# monitor's cycles (at 1e-4). Trapezoidal
-# integration from the first accepted edge to the last access took 29% fewer iterations a cycle, with clock to Q
-# within 0.4% of a reltol 2e-5 run at tt, ss and ff; through the wake in-rush it stopped at ss. The reads and
-# writes of the benches that count bits also loosen reltol to 3e-4; 1e-3 stopped on 'timestep too small' at ff
-# and 0.85 V. The access and energy benches time and integrate, and keep 1e-4.
+# monitor's cycles (at 1e-4). The accesses run trapezoidal: the access deck moved by under 0.5% against gear at
+# tt, ss and ff and took 17% less CPU at ff. The reads and writes of the benches that count bits also loosen
+# reltol to 3e-4, while 1e-3 stopped on 'timestep too small' at node vddboard. The access and energy benches
+# time and integrate, and keep 1e-4.
 WAKE_SOLVER = ("gear", 1e-4)
 ACCESS_SOLVER = ("trap", 1e-4)
 LOOSE_ACCESS_SOLVER = ("trap", 3e-4)

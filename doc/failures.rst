@@ -369,5 +369,7 @@ ss function run at 1.02 V at 28.9 ns, in the first wake. The pattern deck now
 runs the supply ramp, the power-up sleep and the first wake at reltol 3e-5
 (gear); the accesses and every later sleep and wake keep their solvers. That
 passed both 40 and 60 ns decks, with about six times the time points over the
-first five cycles.
+first five cycles. The five function runs of that CI run, rerun with the ramp at 3e-5,
+gave 0 errors at every trimmed supply (sf at 0.90 V included) in 20 to 23
+CPU-minutes each, and the sf access run gave 2.18 ns.
 

@@ -371,5 +371,7 @@ runs the supply ramp, the power-up sleep and the first wake at reltol 3e-5
 passed both 40 and 60 ns decks, with about six times the time points over the
 first five cycles. The five function runs of that CI run, rerun with the ramp at 3e-5,
 gave 0 errors at every trimmed supply (sf at 0.90 V included) in 20 to 23
-CPU-minutes each, and the sf access run gave 2.18 ns.
+CPU-minutes each, the five pattern runs gave 0 errors with the sleep, wake
+and retention figures of that CI run (sf included), and the sf access run
+gave 2.18 ns.
 

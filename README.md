@@ -50,10 +50,9 @@ stopped with "timestep too small" in the power-up sleep, before any access, so
 the sf figures of those benches are missing. The ramp and first wake now run
 at reltol 3e-5 (doc/failures.rst, Power-up at sf after the retime). The
 function decks of that run, rerun by hand with the ramp at 3e-5, gave 0 errors
-at all five trimmed supplies, sf included, the pattern decks gave the figures
-above at every corner and at sf the same (0 errors, 0.06 uA, 39.3 ns), and the
-access deck at sf 2.18 ns;
-no whole CI run has been made since. The core is drawn and every macro bench simulates
+at all five trimmed supplies, sf included. The pattern decks gave the figures
+of the table below at every corner, and at sf 0 errors, 0.06 uA and 39.3 ns.
+The access deck at sf gave 2.18 ns. No whole CI run has been made since. The core is drawn and every macro bench simulates
 its extracted netlist (capacitance only); the periphery is on the schematic
 with estimated wire loads. The real-number model is not built yet.
 

@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 ARRAY_CELLS := mt_bitcell mt_dummycell mt_replicacell mt_replicaoff
 
-.PHONY: all cells stimulus rtl setup test signoff check clean lowest
+.PHONY: all cells stimulus rtl setup test signoff check clean lowest flow flow-png datasheet-plots
 
 all: cells build/cells/maetrim_core.spice stimulus rtl layout
 
@@ -55,7 +55,7 @@ setup:
 	@for tool in xschem ngspice iverilog vvp signoff klayout; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -75,6 +75,17 @@ lowest: all
 	@status=0; for corner in tt ss ff sf fs; do \
 	  signoff sim sweeps/lowest.toml lowest --corner $$corner >> build/lowest.log 2>&1 || status=1; done; \
 	cat build/lowest.log; exit $$status
+
+# the controller through the stock OpenROAD flow; doc/controller_routed.png is drawn from its GDS
+flow:
+	$(PYTHON) scripts/flow.py
+
+flow-png:
+	$(LAYOUT_PYTHON) scripts/flow.py --png doc/controller_routed.png
+
+# access and gauge plots of doc/datasheet.rst, drawn from the folders of the last whole signoff run
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/maetrim/spec --out doc
 
 clean:
 	rm -rf build

@@ -21,8 +21,8 @@ cq13 q13 0 20f
 cq14 q14 0 20f
 cq15 q15 0 20f
 
-* KLU for speed, gear at 3e-5 through the ramp and the first wake, where 1e-4 stopped at sf (see the pattern
-* deck); the stimulus include switches the solver for the accesses
+* KLU for speed, gear at 3e-5 through the ramp and the power-up sleep, where 1e-4 stopped at sf (see the
+* pattern deck); the stimulus include moves to 1e-4 for the wake and switches the solver for the accesses
 .option klu method=gear reltol=3e-5
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(periodmark) v(supplymark)

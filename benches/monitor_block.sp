@@ -4,18 +4,15 @@ MAETRIM delay monitor block bench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period_ns=10
-.param vstep=0.05
 .param period={period_ns*1n}
 .param pad0={floor(pad_code/1) - 2*floor(pad_code/2)}
 .param pad1={floor(pad_code/2) - 2*floor(pad_code/4)}
 .param pad2={floor(pad_code/4) - 2*floor(pad_code/8)}
 .param pad3={floor(pad_code/8) - 2*floor(pad_code/16)}
 
-* supplies ramped from 0 V with the monitor in reset, a second monitor one step lower
+* supplies ramped from 0 V with the monitor in reset
 vdd vdd 0 pwl(0 0 1n {vdd})
 vddp vddp 0 pwl(0 0 1n {vdd})
-vlow low 0 pwl(0 0 1n {vdd-vstep})
-vlowp lowp 0 pwl(0 0 1n {vdd-vstep})
 vss vss 0 0
 
 * TRIM rises while CLK is low, so launches fall on the 4th, 6th and 8th rising edges, and falls in the last reset cycle
@@ -53,37 +50,11 @@ xload13 load13 g13 vdd vss sg13g2_inv_1
 xload14 load14 g14 vdd vss sg13g2_inv_1
 xload15 load15 g15 vdd vss sg13g2_inv_1
 
-* monitor at the lower supply, inputs through kit buffers and a kit load on every bit
-xclock_low clk_low clock_source low vss sg13g2_buf_2
-xtrim_low trim_low trim_source low vss sg13g2_buf_2
-xreset_low rst_low reset_source low vss sg13g2_buf_2
-xpad0_low pad0_low pad0_source low vss sg13g2_buf_2
-xpad1_low pad1_low pad1_source low vss sg13g2_buf_2
-xpad2_low pad2_low pad2_source low vss sg13g2_buf_2
-xpad3_low pad3_low pad3_source low vss sg13g2_buf_2
-xmonitor_low clk_low trim_low rst_low pad0_low pad1_low pad2_low pad3_low g0_low g1_low g2_low g3_low g4_low g5_low g6_low g7_low g8_low g9_low g10_low g11_low g12_low g13_low g14_low g15_low lowp vss mt_monitor
-xload0_low load0_low g0_low low vss sg13g2_inv_1
-xload1_low load1_low g1_low low vss sg13g2_inv_1
-xload2_low load2_low g2_low low vss sg13g2_inv_1
-xload3_low load3_low g3_low low vss sg13g2_inv_1
-xload4_low load4_low g4_low low vss sg13g2_inv_1
-xload5_low load5_low g5_low low vss sg13g2_inv_1
-xload6_low load6_low g6_low low vss sg13g2_inv_1
-xload7_low load7_low g7_low low vss sg13g2_inv_1
-xload8_low load8_low g8_low low vss sg13g2_inv_1
-xload9_low load9_low g9_low low vss sg13g2_inv_1
-xload10_low load10_low g10_low low vss sg13g2_inv_1
-xload11_low load11_low g11_low low vss sg13g2_inv_1
-xload12_low load12_low g12_low low vss sg13g2_inv_1
-xload13_low load13_low g13_low low vss sg13g2_inv_1
-xload14_low load14_low g14_low low vss sg13g2_inv_1
-xload15_low load15_low g15_low low vss sg13g2_inv_1
-
 * thermometer count and bubbles, for measurement only
 bcount count 0 v=u(v(g0)-{vdd/2}) + u(v(g1)-{vdd/2}) + u(v(g2)-{vdd/2}) + u(v(g3)-{vdd/2}) + u(v(g4)-{vdd/2}) + u(v(g5)-{vdd/2}) + u(v(g6)-{vdd/2}) + u(v(g7)-{vdd/2}) + u(v(g8)-{vdd/2}) + u(v(g9)-{vdd/2}) + u(v(g10)-{vdd/2}) + u(v(g11)-{vdd/2}) + u(v(g12)-{vdd/2}) + u(v(g13)-{vdd/2}) + u(v(g14)-{vdd/2}) + u(v(g15)-{vdd/2})
 bbubbles bubbles 0 v=u({vdd/2}-v(g0))*u(v(g1)-{vdd/2}) + u({vdd/2}-v(g1))*u(v(g2)-{vdd/2}) + u({vdd/2}-v(g2))*u(v(g3)-{vdd/2}) + u({vdd/2}-v(g3))*u(v(g4)-{vdd/2}) + u({vdd/2}-v(g4))*u(v(g5)-{vdd/2}) + u({vdd/2}-v(g5))*u(v(g6)-{vdd/2}) + u({vdd/2}-v(g6))*u(v(g7)-{vdd/2}) + u({vdd/2}-v(g7))*u(v(g8)-{vdd/2}) + u({vdd/2}-v(g8))*u(v(g9)-{vdd/2}) + u({vdd/2}-v(g9))*u(v(g10)-{vdd/2}) + u({vdd/2}-v(g10))*u(v(g11)-{vdd/2}) + u({vdd/2}-v(g11))*u(v(g12)-{vdd/2}) + u({vdd/2}-v(g12))*u(v(g13)-{vdd/2}) + u({vdd/2}-v(g13))*u(v(g14)-{vdd/2}) + u({vdd/2}-v(g14))*u(v(g15)-{vdd/2})
-bcountlow count_low 0 v=u(v(g0_low)-{vdd/2-vstep/2}) + u(v(g1_low)-{vdd/2-vstep/2}) + u(v(g2_low)-{vdd/2-vstep/2}) + u(v(g3_low)-{vdd/2-vstep/2}) + u(v(g4_low)-{vdd/2-vstep/2}) + u(v(g5_low)-{vdd/2-vstep/2}) + u(v(g6_low)-{vdd/2-vstep/2}) + u(v(g7_low)-{vdd/2-vstep/2}) + u(v(g8_low)-{vdd/2-vstep/2}) + u(v(g9_low)-{vdd/2-vstep/2}) + u(v(g10_low)-{vdd/2-vstep/2}) + u(v(g11_low)-{vdd/2-vstep/2}) + u(v(g12_low)-{vdd/2-vstep/2}) + u(v(g13_low)-{vdd/2-vstep/2}) + u(v(g14_low)-{vdd/2-vstep/2}) + u(v(g15_low)-{vdd/2-vstep/2})
 
+* A 100 ps step limit moved the synthesized edge by 6%, and gear at reltol 1e-4 by 2%, so the step stays at 10 ps.
 .tran 10p {13.5*period} uic
 
 * monitor current with TRIM low again, once the last reset edge has left the gauge
@@ -94,22 +65,18 @@ bcountlow count_low 0 v=u(v(g0_low)-{vdd/2-vstep/2}) + u(v(g1_low)-{vdd/2-vstep/
 .meas tran read_time trig v(clk) val={vdd/2} td={7.5*period} rise=1 targ v(xmonitor.read) val={vdd/2} td={8*period} rise=1
 .meas tran synth_time trig v(clk) val={vdd/2} td={7.5*period} rise=1 targ v(xmonitor.arrival) val={vdd/2} td={8*period} rise=1
 .meas tran span_time trig v(xmonitor.arrival) val={vdd/2} td={8*period} rise=1 targ v(xmonitor.tap15) val={vdd/2} td={8*period} rise=1
-.meas tran synth_low_time trig v(clk_low) val={vdd/2-vstep/2} td={7.5*period} rise=1 targ v(xmonitor_low.arrival) val={vdd/2-vstep/2} td={8*period} rise=1
 .meas tran gauge_count find v(count) at={9.5*period}
 .meas tran gauge_early find v(count) at={9*period+1n}
 .meas tran gauge_previous find v(count) at={7.5*period}
 .meas tran gauge_bubbles find v(bubbles) at={9.5*period}
-.meas tran gauge_count_low find v(count_low) at={9.5*period}
 
 * figures in ns, uA and nA
 .meas tran read_ns param='read_time*1e9'
 .meas tran synth_ns param='synth_time*1e9'
 .meas tran span_ns param='span_time*1e9'
-.meas tran step_ns param='(synth_low_time-synth_time)*1e9'
-.meas tran step_per_span param='(synth_low_time-synth_time)/span_time'
 .meas tran idle_na param='-idle_current*1e9'
 .meas tran run_ua param='-run_current*1e6'
 .meas tran split_mv find par('(v(vddp)-v(xmonitor.split))*1e3') at={9*period}
 
-.save i(vddp) v(vddp) v(xmonitor.split) v(clk) v(clk_low) v(count) v(bubbles) v(count_low) v(xmonitor.read) v(xmonitor.arrival) v(xmonitor.tap15) v(xmonitor_low.arrival)
+.save i(vddp) v(vddp) v(xmonitor.split) v(clk) v(count) v(bubbles) v(xmonitor.read) v(xmonitor.arrival) v(xmonitor.tap15)
 .end

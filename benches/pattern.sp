@@ -1,11 +1,11 @@
-* MAETRIM pattern: checkerboard, sleep and wake, read back, inverse, a gauge reading, at {period_ns} and {vdd}
+* MAETRIM pattern: checkerboard written and read, inverse written, sleep and wake, inverse read back, a gauge reading, at {period_ns} and {vdd}
 .param period_ns=10
 .include $ROOT/benches/macro_io.inc
 .include $ROOT/build/stimulus/pattern.inc
 
-* KLU for speed, gear through the supply ramp, the power-up sleep and the first wake. At reltol 1e-4 the sf
-* runs at 0.90 and 1.08 V stopped there on 'timestep too small' at node vddboard, so the ramp takes 3e-5.
-* The stimulus include switches the solver for the accesses and every later sleep and wake.
+* KLU for speed, gear through the supply ramp and the power-up sleep. At reltol 1e-4 the sf runs at 0.90 and
+* 1.08 V stopped there on 'timestep too small' at node vddboard, so the ramp takes 3e-5. The stimulus include
+* moves to 1e-4 for the first wake and switches the solver for the accesses and every later sleep and wake.
 .option klu method=gear reltol=3e-5
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.vddp) v(xdut.vdda) v(vret) i(vidd) i(viret) v(sleep) v(periodmark) v(supplymark)

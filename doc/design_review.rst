@@ -233,8 +233,8 @@ ran the netlists on decks and sequences of its own.
        "timestep too small" during the wake in-rush, because the monitor's
        sixteen word line load cells and its output latch had no start charge.
      - Every storage node of the monitor now gets its seeded start charge.
-     - pattern and trim benches; the runs at sf and ss with two more seeds
-       outside CI are listed in signoff/pending (power_up_seeds).
+     - pattern and trim benches; the pattern bench at sf and ss with seeds 2
+       and 3, outside CI (doc/runs.rst, Power-up seeds), gave 0 errors.
    * - T7
      - major
      - The synthesizer no longer copies the retimed read path (trip gate,

@@ -260,6 +260,40 @@ Tried and dropped:
   the step at ff from 0.2067 to 0.1956 ns (5%); a 20 ps limit at tt still
   moved step_per_span by 1.1%. The bench keeps its 10 ps step.
 
+The clean-clone CI run of ac5adef, with the extracted core and the ramp at
+reltol 3e-5, took 7,102 s of wall time, close to CI's 120 minutes, before the
+model, controller and flow benches were added. A second round of levers,
+with the same rule:
+
+3. The pattern sequence reads the inverse back only after the sleep, so the
+   read-back is the retention test too, and the sequence fell from 103 to 86
+   cycles. pattern.errors now counts every read, those after the sleep
+   included. At sf and ss the bench gave 0 errors and the sleep, wake and
+   VDDP figures of the run before (0.061 uA and 39.34 ns at sf, 40.01 ns at
+   ss) in about 30 CPU-minutes a run on a loaded host, against 37.
+4. The ramp keeps reltol 3e-5 only up to the end of the power-up sleep, where
+   the sf stops were, and the first wake runs at 1e-4 as it did before. On the
+   access deck that took about 5,700 in place of 7,900 iterations over the
+   first six cycles, and the access stayed at 2.1767 ns at sf and 2.7946 ns
+   at ss. The sf and ss decks at 0.90 and 1.02 V passed the wake too.
+5. The monitor block bench lost its second monitor one supply step lower,
+   whose only use was a step figure that the trim bench takes near the lock.
+   Its figures at tt are unchanged to five digits, in 177 in place of about
+   390 CPU-seconds. A 100 ps step limit in place of 10 ps moved the
+   synthesized edge by 6%, and gear at reltol 1e-4 with that limit by 2%, so
+   the 10 ps step stays.
+
+Tried and dropped in that round:
+
+- A 400 ps or 1 ns step limit in the trim search, in place of 100 ps, took
+  7% less CPU at ss. With the limit given as the fourth argument of ``tran``
+  beside a 100 ps print step, the run ended without an error at 426 ns, before
+  the search was done, so that form is not used anywhere.
+- A 50 ps step limit on the sense bench's split deck halved its time but
+  moved the split by 1.5%. A 100 ps limit moved it by 24%.
+- Looser absolute tolerances (abstol 1e-10, vntol 1e-5) in the accesses saved
+  2% of the iterations.
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 
@@ -375,3 +409,36 @@ CPU-minutes each, the five pattern runs gave 0 errors with the sleep, wake
 and retention figures of that CI run (sf included), and the sf access run
 gave 2.18 ns.
 
+
+Clock root over its fanout limit
+--------------------------------
+
+The first flow run of the trim controller routed clean with positive slack,
+but the clock root buffer drove all 16 leaf buffers, against the Liberty
+fanout limit of 8. With CTS_BUF_DISTANCE at 100 um the H-tree on the 184 um
+die put no buffer between the root and the leaves. At 50 um it buffers every
+level (four buffers on each clock path), and no pin is over a slew,
+capacitance or fanout limit at the slow or the fast corner. The hold margin
+was raised from 0.05 to 0.1 ns at the same time, which gives 0.125 ns of hold
+slack at fast.
+
+Model bench monitor runs
+------------------------
+
+- The monitor's timing depends on its history. Measured from rest, the first
+  launch was 7 to 12% slower than the second (tt, 0.90 V), because the
+  stacked padding devices keep charge from the edge before, and the two
+  captures differed by 12 stages. The model bench therefore measures the
+  second launch, which matches the capture that the trim controller judges.
+- The monitor runs first started from the operating point. At sf, 1.00 V,
+  gmin and source stepping both failed and the run stopped on its first time
+  point. They now start from a 0.3 ns supply ramp with the monitor in reset
+  (uic), like the monitor block bench. At tt the second launch then gave the
+  synthesized edge, padding unit, gauge stage and capture times of the
+  operating-point start within 0.05%, and the same gauge counts, and the four
+  runs at sf converged in 1.4 CPU-minutes.
+- The model's gauge reads about 2 stages high where the edge stops inside the
+  gauge (15 against 13 stages at tt, 0.90 V), because the capture piece is
+  timed from the clock to the gauge latches closing and leaves out the
+  latch's own input delay. The access time, which the row model_access
+  judges, does not depend on it.

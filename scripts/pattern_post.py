@@ -93,7 +93,8 @@ def measure(waves, seq):
         if phase == "retention" and first_retention is None:
             first_retention = (index, expected, wrong)
 
-    figures["errors"] = errors["read"]
+    # Every read counts, those after the sleep too: there the inverse is read back for the first time.
+    figures["errors"] = errors["read"] + errors["retention"]
     if not has_sleep(seq):
         # a function or checkerboard run has its power-up wake alone, and no sleep to judge
         return figures

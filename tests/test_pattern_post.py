@@ -31,11 +31,17 @@ def synthetic_run(path, flip=None, late_bit=None, vdda_sleep=0.7, vddp_sleep=0.0
                    | {(k + stimulus.SLEEP_PHASE) * PERIOD + d for k in range(len(seq)) for d in (-1e-12, 1e-12)})
     falls = stimulus.sleep_fall_times(seq, PERIOD)
     rows = []
+    # Q follows each read, and the isolation holds it at 0 from each sleep entry
+    events = [(stimulus.edge_time(index, PERIOD) + ACCESS
+               + (1e-9 if late_bit is not None and index == late_bit[0] else 0), value)
+              for index, value in words.items()]
+    events += [((k + stimulus.SLEEP_PHASE) * PERIOD, 0) for k in range(1, len(seq))
+               if seq[k].sleep and not seq[k - 1].sleep]
+    events.sort()
     for t in times:
         current = 0
-        for index, value in words.items():
-            delay = ACCESS + (1e-9 if late_bit is not None and index == late_bit[0] else 0)
-            if t >= stimulus.edge_time(index, PERIOD) + delay:
+        for when, value in events:
+            if t >= when:
                 current = value
         changes = [k for k in range(len(seq)) if (k + stimulus.SLEEP_PHASE) * PERIOD <= t]
         asleep = seq[changes[-1] if changes else 0].sleep
@@ -85,11 +91,12 @@ def test_one_flipped_bit_is_one_error(tmp_path):
     assert figures["retention_errors"] == 0
 
 
-def test_retention_errors_counted_apart(tmp_path):
+def test_retention_errors_count_as_errors_too(tmp_path):
     path = tmp_path / "pattern.dat"
     synthetic_run(path, wrong_retention=True)
     figures = measure(path)
-    assert figures["errors"] == 0
+    # the inverse is read back only after the sleep, so a lost word is a function error as well
+    assert figures["errors"] == 16 * 16
     assert figures["retention_errors"] == 16 * 16
     assert "wake_ns" not in figures
 

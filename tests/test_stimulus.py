@@ -19,16 +19,17 @@ TRAP = ("trap", 1e-4)
 
 
 def test_pattern_solver_switches():
-    # gear over the ramp and first wake, trapezoidal from the first write, gear from the idle cycle before the
-    # sleep to the first accepted edge after the second wake, trapezoidal again to the last read, gear for the
-    # monitor
+    # the deck's gear over the ramp and power-up sleep, gear at 1e-4 through the first wake, trapezoidal from the
+    # first write, gear from the idle cycle before the sleep to the first accepted edge after the second wake,
+    # trapezoidal again for the read-back, gear for the monitor
     assert stimulus.solver_switches(stimulus.pattern_sequence(), "pattern") == [
-        (6, LOOSE_TRAP), (38, GEAR), (50, LOOSE_TRAP), (98, GEAR)]
+        (2, GEAR), (6, LOOSE_TRAP), (54, GEAR), (66, LOOSE_TRAP), (82, GEAR)]
 
 
 def test_one_wake_sequences_switch_for_the_accesses():
-    assert stimulus.solver_switches(stimulus.function_sequence(), "function") == [(6, LOOSE_TRAP), (70, GEAR)]
-    assert stimulus.solver_switches(stimulus.checkerboard_sequence(), "checkerboard") == [(6, LOOSE_TRAP),
+    assert stimulus.solver_switches(stimulus.function_sequence(), "function") == [(2, GEAR), (6, LOOSE_TRAP),
+                                                                                (70, GEAR)]
+    assert stimulus.solver_switches(stimulus.checkerboard_sequence(), "checkerboard") == [(2, GEAR), (6, LOOSE_TRAP),
                                                                                         (38, GEAR)]
 
 
@@ -37,26 +38,27 @@ def test_first_access_edge_is_the_first_accepted_one():
     first_access = next(k for k, c in enumerate(seq) if c.ce)
     fall = stimulus.sleep_fall_times(seq, 1.0)[0]
     accepted = [k + 1 for k in range(len(seq)) if k + 1 > fall][stimulus.WAKE_EDGES - 1]
-    assert stimulus.solver_switches(seq, "pattern")[0][0] == accepted == first_access + 1
+    assert stimulus.solver_switches(seq, "pattern")[1][0] == accepted == first_access + 1
 
 
 def test_access_and_energy_keep_their_tolerance():
     for bench in ("access", "energy"):
         switches = stimulus.solver_switches(stimulus.SEQUENCES[bench](), bench)
-        assert [solver for _, solver in switches] == [TRAP, GEAR]
+        assert [solver for _, solver in switches] == [GEAR, TRAP, GEAR]
 
 
 def test_control_text_switches_in_order():
     lines = stimulus.control_text("pattern", stimulus.pattern_sequence())
-    assert lines[:4] == [".csparam solver_switch1={6*period_ns*1e-9}", ".csparam solver_switch2={38*period_ns*1e-9}",
-                         ".csparam solver_switch3={50*period_ns*1e-9}", ".csparam solver_switch4={98*period_ns*1e-9}"]
+    assert lines[:5] == [".csparam solver_switch1={2*period_ns*1e-9}", ".csparam solver_switch2={6*period_ns*1e-9}",
+                         ".csparam solver_switch3={54*period_ns*1e-9}", ".csparam solver_switch4={66*period_ns*1e-9}",
+                         ".csparam solver_switch5={82*period_ns*1e-9}"]
     body = lines[lines.index(".control"):]
-    assert body.count("run") == 1 and body.count("resume") == 4
+    assert body.count("run") == 1 and body.count("resume") == 5
     assert [line for line in body if line.startswith("option")] == [
-        "option method=trap reltol=0.0003", "option method=gear reltol=0.0001",
+        "option method=gear reltol=0.0001", "option method=trap reltol=0.0003", "option method=gear reltol=0.0001",
         "option method=trap reltol=0.0003", "option method=gear reltol=0.0001"]
     assert body.index("run") < body.index("option method=trap reltol=0.0003") < body.index(
-        "stop when time > $&solver_switch2")
+        "stop when time > $&solver_switch3")
 
 
 def test_power_up_state_seeds_the_monitor_and_keeps_the_array_draws():

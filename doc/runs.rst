@@ -1,0 +1,61 @@
+Runs outside CI
+===============
+
+These runs are too long or too many for every landing. Each one names the
+commit or working tree it ran on and what it gave, failures too.
+
+Power-up seeds
+--------------
+
+The whole-macro benches start from a supply ramp with one seeded start charge
+on a random side of every storage pair (scripts/stimulus.py, seed 1). A stall
+at sf once followed from one unseeded group of cells, so the pattern bench was
+run by hand at sf and ss with seeds 2 and 3
+(``python3 scripts/stimulus.py pattern FILE --seed N``, the ``.ic`` lines swapped
+into the deck that ``signoff sim`` wrote), on the working tree after ac5adef
+with the pattern sequence of 86 cycles and the ramp at reltol 3e-5 up to the
+end of the power-up sleep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Errors
+     - Retention errors
+     - Sleep current
+     - Wake
+     - CPU
+   * - sf, 1.08 V
+     - 2
+     - 0
+     - 0
+     - 0.059 uA
+     - 39.34 ns
+     - 29 min
+   * - sf, 1.08 V
+     - 3
+     - 0
+     - 0
+     - 0.055 uA
+     - 39.34 ns
+     - 29 min
+   * - ss, 1.08 V
+     - 2
+     - 0
+     - 0
+     - 0.037 uA
+     - 40.01 ns
+     - 30 min
+   * - ss, 1.08 V
+     - 3
+     - 0
+     - 0
+     - 0.037 uA
+     - 40.01 ns
+     - 30 min
+
+The seed 1 runs of the same tree gave 0 errors, 0.061 uA and 39.34 ns at sf
+and 0.035 uA and 40.01 ns at ss. Every run also read 16 stages at the GAUGE
+pins. The four runs shared the host with up to eight other simulations, so
+their CPU times read high.

@@ -1,0 +1,24 @@
+// Controller bench die at PAD 7: reads 10 stages at code 0 and 2 at code 1
+// Typed in for the bench and fitted to no simulation; the delays of one die scale together
+localparam string CORNER = "controller_lock1";
+localparam real WORDLINE_K_NS = 0.933399;
+localparam real WORDLINE_VT = 0.45;
+localparam real WORDLINE_ALPHA = 1.3;
+localparam real SENSE_K_NS = 0.933399;
+localparam real SENSE_VT = 0.45;
+localparam real SENSE_ALPHA = 1.3;
+localparam real OUTPUT_K_NS = 0.745984;
+localparam real OUTPUT_VT = 0.45;
+localparam real OUTPUT_ALPHA = 1.3;
+localparam real SYNTH_K_NS = 2.3335;
+localparam real SYNTH_VT = 0.45;
+localparam real SYNTH_ALPHA = 1.3;
+localparam real PAD_UNIT_K_NS = 0.454756;
+localparam real PAD_UNIT_VT = 0.5;
+localparam real PAD_UNIT_ALPHA = 1.6;
+localparam real STAGE_K_NS = 0.0422602;
+localparam real STAGE_VT = 0.45;
+localparam real STAGE_ALPHA = 1.3;
+localparam real CAPTURE_K_NS = 0.09187;
+localparam real CAPTURE_VT = 0.45;
+localparam real CAPTURE_ALPHA = 1.3;

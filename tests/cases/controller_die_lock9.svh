@@ -1,0 +1,24 @@
+// Controller bench die at PAD 7: reads 10 stages at code 8 and 2 at code 9, the floor
+// Typed in for the bench and fitted to no simulation; the delays of one die scale together
+localparam string CORNER = "controller_lock9";
+localparam real WORDLINE_K_NS = 0.507898;
+localparam real WORDLINE_VT = 0.45;
+localparam real WORDLINE_ALPHA = 1.3;
+localparam real SENSE_K_NS = 0.507898;
+localparam real SENSE_VT = 0.45;
+localparam real SENSE_ALPHA = 1.3;
+localparam real OUTPUT_K_NS = 0.405919;
+localparam real OUTPUT_VT = 0.45;
+localparam real OUTPUT_ALPHA = 1.3;
+localparam real SYNTH_K_NS = 1.26975;
+localparam real SYNTH_VT = 0.45;
+localparam real SYNTH_ALPHA = 1.3;
+localparam real PAD_UNIT_K_NS = 0.24745;
+localparam real PAD_UNIT_VT = 0.5;
+localparam real PAD_UNIT_ALPHA = 1.6;
+localparam real STAGE_K_NS = 0.0229954;
+localparam real STAGE_VT = 0.45;
+localparam real STAGE_ALPHA = 1.3;
+localparam real CAPTURE_K_NS = 0.04999;
+localparam real CAPTURE_VT = 0.45;
+localparam real CAPTURE_ALPHA = 1.3;

@@ -52,9 +52,10 @@ build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 
 # tools the build calls; the kit and the EDA tools come with the machine
 setup:
-	@for tool in xschem ngspice iverilog vvp signoff klayout; do \
+	@for tool in xschem ngspice iverilog vvp signoff klayout openroad yosys sta; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "setup: no ihp-sg13g2 under $(PDK_ROOT)"; exit 1; }
+	@test -f $${FLOW_HOME:-/opt/orfs/flow}/Makefile || { echo "setup: no OpenROAD-flow-scripts at $${FLOW_HOME:-/opt/orfs/flow}"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
 test: all

@@ -77,6 +77,47 @@ CLK after SLEEP falls, at any supply from 0.90 to 1.32 V. CLK may stop during
 sleep. The other inputs may sit at either level in sleep, since every pin
 enters the powered-off periphery through a gate.
 
+Timing
+------
+
+The figures below are those the benches drive and measure. Inputs were never
+moved closer to the clock edge than the benches move them, so the setup and
+hold columns are what was run, not characterized limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Parameter
+     - Value
+     - Condition
+   * - Clock period
+     - 10 ns
+     - 100 MHz at 0.90 to 1.32 V, every corner; 20 ns in the stretch run at
+       0.90 V
+   * - Clock to Q, read
+     - 2.81 ns
+     - ss, 1.08 V, 85 C, the worst of every corner at its own supply; 5.22 ns
+       at ss, 0.90 V, -20 C
+   * - A, D, CE, WE setup to CLK rising
+     - 5 ns
+     - as driven; the input register needs 75 ps at ss, -20 C, 1.08 V
+   * - A, D, CE, WE hold after CLK rising
+     - 5 ns
+     - as driven
+   * - SLEEP falling to first accepted access
+     - 4th rising edge
+     - 0.90 to 1.32 V, any phase of SLEEP against CLK
+   * - SLEEP falling to first correct read
+     - 40.0 ns
+     - ss, -20 C, 1.08 V, at 100 MHz
+   * - TRIM change
+     - CLK low
+     - TRIM gates the monitor's clock
+   * - GAUGE valid
+     - falling edge after the second capture
+     - counted from TRIM rising
+
 Trim procedure
 --------------
 
@@ -125,62 +166,207 @@ supply that the controller asks for:
 
 Each supply setting costs the tester's settling time plus about ten clock
 cycles (two synchronizer cycles for each edge of vdd_ack, four edges of
-measurement and the judgement, counted from the controller's state machine). A die that locks at code 6, as the slow
-corner does, needs 8 settings (codes 0 to 7, then 6 again); a die that ends at
-the floor needs 10. With a tester that settles in 1 ms, trim therefore takes
-8 to 10 ms a die, and the clock cycles add about 1 us. The controller
-gives up with fail if an acknowledge does not arrive within 2^20 cycles
-(about 10 ms at 100 MHz).
+measurement and the judgement, counted from the controller's state machine).
+A die that locks at code 6, as the slow corner does, needs 8 settings (codes 0
+to 7, then 6 again), and a die that ends at the floor needs 10. The
+controller gives up with fail if an acknowledge does not arrive within 2^20
+cycles (about 10 ms at 100 MHz).
+
+6. At the stored code, write the checkerboard to every word, read it back,
+   write the inverse and read it back at 100 MHz. A die with any bit error is
+   rejected.
+
+.. list-table:: Test time per die, with a tester that settles in 1 ms
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step
+     - Clock cycles
+     - Time
+   * - Search, 8 to 10 supply settings
+     - 80 to 100
+     - 8 to 10 ms (settling)
+   * - Checkerboard and inverse at the stored supply, after a wake
+     - 70
+     - 0.7 us
+   * - Total
+     - 150 to 170
+     - 8 to 10 ms
+
+The tester's settling dominates. The benches use a 5 ohm source with 1 nF of
+decoupling, which settles within 15 ns, so one search takes about 1 us of
+simulated time there.
 
 Figures
 -------
 
-The figures come from the clean-clone CI run of b4e9114 (``signoff run`` of
-signoff/maetrim.toml). The core is simulated from its extracted layout
-(capacitance only), the periphery from the schematic with estimated wire
-loads. None comes from the real-number model yet. In that run the sf pattern,
-access and function runs stopped in the power-up before any access, so sf is
-missing below.
+The figures come from the clean-clone CI run of 34f3af7 (``signoff run`` of
+signoff/maetrim.toml), except where a row says otherwise. Each says where it
+comes from:
 
-.. list-table::
+- extracted: the whole macro with the core from its extracted layout
+  (capacitance only) and the periphery from the schematic with estimated wire
+  loads;
+- schematic: a block bench on the schematic (the sense column slice carries
+  the extracted wire of a bitline);
+- model: the real-number model, fitted in the same run.
+
+.. list-table:: Figures at each corner (tt 1.20 V, 27 C; ss and sf 1.08 V, -20 C; ff and fs 1.32 V, 85 C)
    :header-rows: 1
-   :widths: 40 16 16 28
+   :widths: 30 10 10 10 10 10 10 10
 
    * - Figure
      - Limit
-     - Worst
-     - Corner
-   * - Read access, clock to Q
-     - 5 ns
-     - 2.81 ns
-     - ss, 1.08 V, 85 C
-   * - Read energy, 16 bits, gauge off
-     - 3 pJ
-     - 2.40 pJ
-     - tt, 1.2 V, 27 C
-   * - Sleep current, VDD and VRET, inputs at 1
-     - 2 uA
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Checkerboard and inverse, bit errors (extracted)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (1)
+   * - Retention errors after sleep (extracted)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0 (1)
+   * - Sleep current, inputs at 1 (extracted)
+     - 2 uA at ff
+     - 0.099 uA
+     - 0.035 uA
      - 1.09 uA
-     - ff, 1.32 V, 85 C
-   * - Wake, SLEEP falling to first correct read
-     - 50 ns
+     - 0.061 uA
+     - 0.373 uA (1)
+   * - Wake to first correct read (extracted)
+     - 50 ns at ss
+     - 38.9 ns
      - 40.0 ns
-     - ss, 1.08 V, -20 C
-   * - Sense offset sigma over split
+     - 38.4 ns
+     - 39.3 ns
+     - 38.7 ns (1)
+   * - Clock to Q (extracted)
+     - 5 ns at ss
+     - 1.74 ns
+     - 2.79 ns (2.81 ns at 85 C)
+     - 1.24 ns
+     - 2.18 ns
+     - 1.52 ns
+   * - Bitline split at sense enable (extracted)
+     - 500 mV
+     - 319 mV
+     - 293 mV
+     - 330 mV
+     - 285 mV
+     - 336 mV
+   * - Sense offset sigma over split, 20 samples (schematic)
      - 0.1666
-     - about 0.089
-     - ff, 20 samples
-   * - Bitline split at sense enable
+     - 0.082
+     - 0.080
+     - 0.091
+     - 0.082
+     - 0.086
+   * - Trimmed supply (search on the schematic monitor with the controller RTL)
      -
-     - 276 to 336 mV
-     - ss to fs
-   * - Trimmed supply
+     - 0.90 V
+     - 1.02 V
+     - 0.90 V
+     - 0.90 V
+     - 0.90 V
+   * - Checkerboard at the trimmed supply (extracted)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Step of the synthesized edge over the gauge span near the lock (schematic)
+     - 1.2
+     - 1.40
+     - 1.59
+     - 1.06
+     - 1.49
+     - 1.32
+   * - Clock to Q at 0.90, 1.08 or 1.20, and 1.32 V (extracted)
      -
-     - code 6 (1.02 V)
-     - ss; tt, ff and fs end at code 9 (0.90 V)
+     - 3.55, 1.74, 1.45 ns
+     - 5.22, 2.79, 1.69 ns
+     - 2.52, 1.73, 1.24 ns
+     - 3.73, 2.18, 1.40 ns
+     - 3.43, 2.22, 1.52 ns
+   * - Model access error, largest over those supplies (model)
+     - 10%
+     - 0.14%
+     - 0.06%
+     - 0.06%
+     - 0.23%
+     - 0.43%
 
-The checkerboard and its inverse, the retention after sleep and the gauge
-reading at the pins give no error at tt, ss, ff and fs.
+(1) From ``signoff sim signoff/maetrim.toml pattern --corner fs`` on the tree
+after 34f3af7 with the idle cycle ahead of the monitor's cycles put back. In
+the CI run of 34f3af7 itself the fs pattern run stopped at 819.3 ns
+(doc/failures.rst).
+
+Read energy is 2.40 pJ at tt (extracted, limit 3 pJ): timing 0.61, decoder
+0.09, bitline restore 0.14, sense amplifiers 0.54, latches 0.16, output
+drivers 0.54 and the rest 0.32 pJ. The trimmed supply at ss is code 6, the
+lowest code at which the gauge still reads 16 stages; every other corner
+reads at least the guard at the 0.90 V floor. The step ratio at ff misses its
+limit of 1.2 and is listed in signoff/pending. At ss and 0.90 V the access
+exceeds 5 ns, which is why the ss search stops at 1.02 V.
+
+Access and gauge against supply
+-------------------------------
+
+Both plots are drawn by ``make datasheet-plots`` (scripts/datasheet_plots.py)
+from the folders of the CI run of 34f3af7.
+
+.. image:: access_vs_supply.png
+
+The dots are the extracted macro's access (worst word and data, all 16 bits)
+from the model bench, and the lines the fitted model. The model takes the
+read path as three pieces (clock to word line, word line to sense enable,
+sense enable to Q), each ``k * V / (V - Vt)^alpha`` with one threshold and
+exponent shared by the three, fitted at each corner on that corner's own
+runs.
+
+.. image:: gauge_vs_supply.png
+
+The gauge count at each supply code of the trim search (start state 0, PAD
+7). The count stays at 16 until one 50 mV step moves the synthesized edge
+past the whole gauge, so a single guard count is enough.
+
+Real-number model
+-----------------
+
+rtl/model/maetrim_model.sv has the macro's pins and a real supply input. It
+holds the array as storage, returns a read on Q at the modelled access time
+(unknown before it), follows the wake synchronizer, and models the monitor's
+synthesizer, padding and gauge, so that GAUGE comes out as a thermometer code.
+The model bench fits its parameters at each corner from the extracted macro
+at three supplies and from the monitor at four, writes them to
+model_params.svh, and runs a full march C- at the corner's supply. The march
+gave no error at any corner. The model's gauge reads about two stages high
+where the edge stops inside the gauge (15 against 13 stages at tt, 0.90 V),
+because its capture time leaves out the gauge latch's own delay; this is
+listed in signoff/pending.
+
+Trim controller
+---------------
+
+The controller passes its self-checking bench around the model (30 runs over
+seven dies and five tester behaviours, no failure) and the Icarus reset test
+(no unknown output). Through the stock OpenROAD flow it routes with no
+violation, with 0.51 ns of setup slack at the slow corner and 0.13 ns of hold
+slack at the fast corner, with a 5% derate. It has 529 cells on a 184 by
+184 um block.
+
+.. image:: controller_routed.png
 
 Layout
 ------

@@ -267,8 +267,8 @@ with the same rule:
 
 3. The pattern sequence reads the inverse back only after the sleep, so the
    read-back is the retention test too, and the sequence fell from 103 to 86
-   cycles. pattern.errors now counts every read, those after the sleep
-   included. At sf and ss the bench gave 0 errors and the sleep, wake and
+   cycles (87 with the idle cycle below). pattern.errors now counts every
+   read, those after the sleep included. At sf and ss the bench gave 0 errors and the sleep, wake and
    VDDP figures of the run before (0.061 uA and 39.34 ns at sf, 40.01 ns at
    ss) in about 30 CPU-minutes a run on a loaded host, against 37.
 4. The ramp keeps reltol 3e-5 only up to the end of the power-up sleep, where
@@ -282,6 +282,14 @@ with the same rule:
    390 CPU-seconds. A 100 ps step limit in place of 10 ps moved the
    synthesized edge by 6%, and gear at reltol 1e-4 with that limit by 2%, so
    the 10 ps step stays.
+
+   In the clean-clone CI run of 34f3af7 the fs pattern run then stopped with
+   "timestep too small" at node vddboard at 819.3 ns. The shorter sequence had
+   lost the idle cycle between the last read and the monitor's cycles, so
+   TRIM rose, and the monitor's first edges ran, under the trapezoidal solver
+   of the reads. tt, ss, ff and sf passed. The idle cycle is back (87
+   cycles), so gear takes over before TRIM rises, as in every run before,
+   and a test of the stimulus now checks that TRIM rises only under gear.
 
 Tried and dropped in that round:
 

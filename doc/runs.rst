@@ -13,7 +13,8 @@ at sf once followed from one unseeded group of cells, so the pattern bench was
 run by hand at sf and ss with seeds 2 and 3
 (``python3 scripts/stimulus.py pattern FILE --seed N``, the ``.ic`` lines swapped
 into the deck that ``signoff sim`` wrote), on the working tree after ac5adef
-with the pattern sequence of 86 cycles and the ramp at reltol 3e-5 up to the
+with the pattern sequence of 86 cycles (before the idle cycle ahead of the
+monitor cycles was put back) and the ramp at reltol 3e-5 up to the
 end of the power-up sleep.
 
 .. list-table::
@@ -59,3 +60,15 @@ The seed 1 runs of the same tree gave 0 errors, 0.061 uA and 39.34 ns at sf
 and 0.035 uA and 40.01 ns at ss. Every run also read 16 stages at the GAUGE
 pins. The four runs shared the host with up to eight other simulations, so
 their CPU times read high.
+
+Pattern bench at fs after the idle cycle was put back
+-----------------------------------------------------
+
+``signoff sim signoff/maetrim.toml pattern --corner fs`` on the tree after
+34f3af7, with the idle cycle ahead of the monitor's cycles put back, gave 0
+errors, 0 retention errors, 0.373 uA of sleep current, 0.49 mV on VDDP,
+38.66 ns of wake and 16 stages at the GAUGE pins. The same command also ran
+the stretch case at fs, 0.90 V and 50 MHz (a case that CI runs only at ss). It
+stopped with "timestep too small" at node vddboard at 1,738.6 ns, in the
+last monitor cycles under gear, after every read of the pattern had been
+taken.

@@ -71,6 +71,8 @@ def pattern_sequence():
     seq += idle(3, sleep=1, **high) + idle(4, sleep=1, clock=0, **high) + idle(1, sleep=1)
     seq += wake_then()
     seq += read_words("retention")
+    # TRIM rises half a period ahead of its first edge, so an idle cycle puts that edge under the wake solver
+    seq += idle(1)
     # two monitor measurements read at the GAUGE pins, the second judged
     seq += [Cycle(trim=1, phase="trim") for _ in range(4)]
     seq += idle(1)

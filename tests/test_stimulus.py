@@ -102,3 +102,16 @@ def test_core_nodes_follow_the_extracted_or_schematic_names():
     assert {high_side(line) for line in extracted[:272]} == {"q", "qb"}
     assert "v(xdut.xarray.xcore.xc0_x0_q)" in "".join(extracted)
     assert "v(xdut.xarray.xcore.xc0.x0.q)" in "".join(schematic)
+
+
+def test_trim_rises_under_the_wake_solver():
+    # the monitor's first edges stopped a trapezoidal run at fs, so TRIM must move while gear is on
+    for bench in ("pattern",):
+        seq = stimulus.SEQUENCES[bench]()
+        switches = stimulus.solver_switches(seq, bench)
+        levels = stimulus.signal_levels(seq, "TRIM")
+        for k in range(1, len(seq)):
+            if levels[k] and not levels[k - 1] and not seq[k].sleep:
+                when = k + 1 + stimulus.change_phase("TRIM")
+                solver = [s for cycles, s in switches if cycles <= when][-1]
+                assert solver == GEAR, (k, when, solver)

@@ -43,69 +43,82 @@ gauge reads fewer stages than a guard count, then steps back up once.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b4e9114
-(the whole `signoff run` of signoff/core.toml and signoff/maetrim.toml). That
-run ended in SIGNOFF FAIL: at sf the pattern, access and trim-function runs
-stopped with "timestep too small" in the power-up sleep, before any access, so
-the sf figures of those benches are missing. The ramp and first wake now run
-at reltol 3e-5 (doc/failures.rst, Power-up at sf after the retime). The
-function decks of that run, rerun by hand with the ramp at 3e-5, gave 0 errors
-at all five trimmed supplies, sf included. The pattern decks gave the figures
-of the table below at every corner, and at sf 0 errors, 0.06 uA and 39.3 ns.
-The access deck at sf gave 2.18 ns. No whole CI run has been made since. The core is drawn and every macro bench simulates
-its extracted netlist (capacitance only); the periphery is on the schematic
-with estimated wire loads. The real-number model is not built yet.
+The figures below come from `.ci/run` on a clean clone of commit 34f3af7 (the
+whole `signoff run` of signoff/core.toml and signoff/maetrim.toml). The core is
+drawn and every macro bench simulates its extracted netlist (capacitance
+only); the periphery is on the schematic with estimated wire loads. That run
+ended in **SIGNOFF FAIL**: the fs pattern run stopped with "timestep too small"
+at 819.3 ns, because the shortened sequence let TRIM rise under the
+trapezoidal solver of the reads (doc/failures.rst, CI over its CPU aim, item
+3). The idle cycle ahead of the monitor's cycles is back, and the pattern
+bench at fs, rerun by hand on the fixed tree with `signoff sim`, gave the fs
+figures marked below. No whole CI run has been made on the fixed tree.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: checkerboard and inverse at 100 MHz | 0 bits | 0 | tt | met |
-| function, extracted array | 0 bits | 0 | tt, ss, ff, fs | met; sf not measured in that run |
-| retention at 0.7 V | 0 bits | 0 | tt, ss, ff, fs | met; sf not measured |
+| function, extracted array | 0 bits | 0 | every corner | met; fs from the hand rerun |
+| retention at 0.7 V | 0 bits | 0 | every corner | met; fs from the hand rerun |
 | sleep_leakage, inputs at 1 in sleep | 2 uA | 1.09 uA | ff, 85 C | met |
 | wake, sleep release to first correct read | 50 ns | 40.0 ns | ss, -20 C | met |
 | access, clock to data, extracted array | 5 ns | 2.81 ns | ss, 85 C (2.79 ns at -20 C) | met |
-| sense_margin, offset sigma over split | 0.1666 | about 0.089 | ff (20 samples a corner) | met |
+| sense_margin, offset sigma over split | 0.1666 | about 0.091 | ff (20 samples a corner) | met |
 | trim_single_code | 1 | 1 | every corner | met |
-| trim_function at the trimmed supply | 0 bits | 0 | tt, ff, fs at 0.90 V, ss at 1.02 V | met; sf not measured |
+| trim_function at the trimmed supply | 0 bits | 0 | tt, ff, sf, fs at 0.90 V, ss at 1.02 V | met |
 | read_energy, extracted array | 3 pJ | 2.40 pJ | tt | met |
-| model_access | 10% | | | the model is not built yet |
-| controller bench, reset, flow | | | | not built yet |
-| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: "timestep too small" at 463.5 ns |
+| model_access, model against the extracted macro | 10% | 0.43% | fs (0.06 to 0.23% elsewhere) | met |
+| controller_bench, failures over 30 runs around the model | 0 | 0 | logic | met |
+| controller_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | met |
+| flow_routed, route violations | 0 | 0 | stock OpenROAD flow | met |
+| flow_setup, worst setup slack, 5% derate | 0 ns | 0.51 ns | slow corner | met |
+| flow_hold, worst hold slack, 5% derate | 0 ns | 0.13 ns | fast corner | met |
+| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: the run did not finish within the 45-minute bound; on the tree before, it stopped with "timestep too small" at 463.5 ns |
 | trim_near_lowest (stretch) | 50 mV | | | not measured in CI; `make lowest` has not been run since 219bf23, which gave 100 mV |
 
 The project adds rows of its own:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vddp_collapsed, VDDP before wake | 100 mV | 0.76 mV | ff | met |
-| vdda_on_vret, VDDA against VRET before wake | 20 mV | 0.95 mV | ff | met |
-| gauge_at_pins | 0 | 0 (16 stages) | tt, ss, ff, fs | met |
+| vddp_collapsed, VDDP before wake | 100 mV | 0.78 mV | ff | met |
+| vdda_on_vret, VDDA against VRET before wake | 20 mV | 0.96 mV | ff | met |
+| gauge_at_pins | 0 | 0 (16 stages) | every corner | met |
 | wake_release_edges over the SLEEP phase sweep | 3 | 3 | 0.90 and 1.32 V | met |
 | wake_access_margin before the fourth edge | 2 ns | 8.74 ns | ss, 0.90 V | met |
 | wake_vddp_ready at the release | 95% | 99.99% | every corner | met |
-| bitline_split, largest split at SAE | 500 mV | 336 mV | fs | met; sf not measured |
+| bitline_split, largest split at SAE | 500 mV | 336 mV | fs | met |
 | monitor_gauge_full, monitor_gauge_bubbles | 16, 0 | 16, 0 | every corner | met |
 | trim_step_over_span | 1.2 | 1.06 | ff | missed, in signoff/pending |
 | trim_count_monotonic | 0 | 0 | every corner | met |
 | trim_locks_above_floor | 1 | 1 (code 6, 1.02 V) | ss | met |
+| flow_electrical, pins over a slew, capacitance or fanout limit | 0 | 0 | both flow corners | met |
 | core read_split (signoff/core.toml) | 50 mV | 144 mV | ss | met; DRC clean, LVS matched, SIGNOFF PASS |
 
-The drawn core is 43.3 by 54.4 um (2,357 um2), with 979 fF of wire
-capacitance in all. Extraction gives each bitline about 17.5 fF, against the
-12 fF estimated before. The read split at SAE is 280 to 340 mV over the
-corners and the lowest bitline of a read 0.68 V at ss, after the retimed read
-(doc/failures.rst). Read energy by block at tt: timing 0.61, decoder 0.09,
-array 0.01, bitline restore 0.14, write drivers 0.03, sense amplifiers 0.54,
-latches 0.16, output drivers 0.54, and the rest 0.27 pJ.
+The planted faults were all caught in that run: fault_layout (a replica cut
+one cell late) by LVS of the core, fault_circuit (a gauge latch wired to VSS)
+by monitor_gauge_bubbles, fault_circuit_model (a padding unit's foot device
+drawn 1.3 um long) by monitor_gauge_full, and fault_logic (the controller
+judging the first capture after the supply moved) by controller_bench.
+The faults took 515 s after the benches.
 
-That `.ci/run` took 105 minutes of wall time and 595 CPU-minutes (user and
+The drawn core is 43.3 by 54.4 um (2,357 um2), with 979 fF of wire
+capacitance in all. Extraction gives each bitline about 17.5 fF. The read
+split at SAE is 280 to 340 mV over the corners and the lowest bitline of a
+read 0.68 V at ss. Read energy by block at tt: timing 0.61, decoder 0.09,
+array 0.01, bitline restore 0.14, write drivers 0.03, sense amplifiers 0.54,
+latches 0.16, output drivers 0.54, and the rest 0.27 pJ. The datasheet
+(doc/datasheet.rst) gives every figure at each corner.
+
+That `.ci/run` took 113 minutes (1:52:49) of wall time and 657 CPU-minutes (user and
 system, /usr/bin/time) on the 8-core 2.45 GHz EPYC host, against an aim of
-240 CPU-minutes and CI's limit of 120 minutes. Both read high: for its second
-half the host also ran up to a dozen other simulations, and the stretch run at
-0.90 V and 50 MHz ran for 49 minutes after its stop until it was ended by hand
-(the pattern bench now bounds a run at 70 minutes). The ramp and first wake at
-3e-5, added after that run, cost more time points in the first five cycles of
-every pattern and access run.
+240 CPU-minutes and CI's limit of 120 minutes; the run before it, of
+b4e9114, took 105 minutes and 595 CPU-minutes. The pattern runs took about
+35 minutes each, the trim bench 22 to 23 minutes a corner, and the model
+bench about 10. The stretch run at ss, 0.90 V and 50 MHz is the last to start
+(about 59 minutes in), and the pattern bench's bound ended it after 45
+minutes; the faults follow it. That bound is now 42 minutes, to keep CI
+further inside its 120 minutes, against the 34 to 36 minutes that the pattern
+runs took there. Over the aim of 240 CPU-minutes and the ceiling of 400 is
+listed in signoff/pending (cpu_aim).
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -113,14 +126,15 @@ Rows that are not met, and parts not built yet, are listed in
 ## Building and checking
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice 45, xschem, Icarus Verilog, KLayout with its Python module and `signoff`. `signoff` is the project's
+ngspice 45, xschem, Icarus Verilog, KLayout with its Python module, OpenROAD-flow-scripts
+(`$FLOW_HOME`) with OpenROAD, Yosys and OpenSTA, and `signoff`. `signoff` is the project's
 sign-off tool: it runs the benches at every corner and holds each figure to the
 specification's limits in `signoff/maetrim.limits.toml`. Only its last line
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
 ```
-make setup    # checks the tools and the kit, installs pytest
+make setup    # checks the tools and the kit, installs pytest and matplotlib
 make check    # builds everything, runs the tests and signoff run on each configuration
 ```
 
@@ -129,7 +143,11 @@ corner is run while designing with
 `signoff sim signoff/maetrim.toml pattern --corner tt`. Two longer targets
 stay outside CI: `make lowest` runs the lowest-supply sweep for the stretch row
 trim_near_lowest at every corner (about 30 to 45 CPU-minutes a corner), and
-`make layout-png` renders doc/core_layout.png from the drawn core.
+`make layout-png` renders doc/core_layout.png from the drawn core. `make flow`
+takes the trim controller through the stock OpenROAD flow alone (the flow
+bench of CI does the same), `make flow-png` draws doc/controller_routed.png
+from its GDS, and `make datasheet-plots` draws the access and gauge plots of
+the datasheet from the folders of the last whole signoff run.
 
 ## Repository
 
@@ -138,13 +156,14 @@ trim_near_lowest at every corner (about 30 to 45 CPU-minutes a corner), and
 | cells/ | xschem schematics of the leaf cells, each device with the reason for its size |
 | spice/ | hand-written subcircuits above the leaf cells: core and its columns, array, decoder, timing, column, power, monitor, top level; `pad.sp` holds the characterized PAD code |
 | layout/ | the KLayout script that draws the core, and the one that renders its picture |
-| rtl/ | the trim controller |
+| rtl/ | the trim controller, and the real-number model of the macro (rtl/model) |
+| flow/ | the controller's design configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks and command benches |
 | scripts/ | stimulus generation and the measurements on bench output |
-| tests/ | pytest tests of the measurement code and the controller |
+| tests/ | pytest tests of the measurement code, the model and the controller; the controller's self-checking bench and reset test; planted faults |
 | signoff/ | the macro's configuration, the core's, the locked limits and the pending list |
 | sweeps/ | the configuration of `make lowest` |
-| doc/ | design review, design failures, datasheet |
+| doc/ | datasheet, design review, design failures, runs outside CI |
 
 ## Notes
 
@@ -153,8 +172,8 @@ trim_near_lowest at every corner (about 30 to 45 CPU-minutes a corner), and
   maximum step, only the measured nodes saved), against the 20 s budgeted in
   the MAETRIM architecture (Verification plan). The accesses now run
   trapezoidal (reltol 3e-4 where bits are counted, 1e-4 in the access and
-  energy benches), and gear carries the ramp and first wake at 3e-5 and every
-  later sleep, wake and monitor cycle at 1e-4. See doc/failures.rst
+  energy benches), and gear carries the ramp and the power-up sleep at 3e-5
+  and the first wake and every later sleep, wake and monitor cycle at 1e-4. See doc/failures.rst
   (simulation cost, CI over its time limit, CI over its CPU aim).
 - The first access after SLEEP falls is accepted at the fourth rising edge of
   CLK, one more than the architecture first gave, because SLEEP can fall inside the

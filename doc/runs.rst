@@ -72,3 +72,8 @@ the stretch case at fs, 0.90 V and 50 MHz (a case that CI runs only at ss). It
 stopped with "timestep too small" at node vddboard at 1,738.6 ns, in the
 last monitor cycles under gear, after every read of the pattern had been
 taken.
+
+On a clean clone of 4228973 the same command at tt and ff gave the figures of
+the CI run of 34f3af7 to every printed digit: 0 errors, 0 retention errors,
+0.099 and 1.093 uA, 38.89 and 38.35 ns, and 16 stages at the GAUGE pins. The
+tt run took 30.6 minutes beside three other simulations.

@@ -114,8 +114,8 @@ SEQUENCES = {"pattern": pattern_sequence, "function": function_sequence, "checke
              "access": access_sequence, "energy": energy_sequence}
 
 # Gear carries the supply ramp and the power-up sleep (at the deck's own reltol), the first wake, every later
-# sleep and wake and the monitor's cycles (at 1e-4). The accesses run trapezoidal: the access deck moved by under 0.5% against gear at
-# tt, ss and ff and took 17% less CPU at ff. The reads and writes of the benches that count bits also loosen
+# sleep and wake and the monitor's cycles (at 1e-4). The accesses run trapezoidal: the access deck moved by
+# under 0.5% against gear at tt, ss and ff and took 17% less CPU at ff. The reads and writes of the benches that count bits also loosen
 # reltol to 3e-4, while 1e-3 stopped on 'timestep too small' at node vddboard. The access and energy benches
 # time and integrate, and keep 1e-4.
 WAKE_SOLVER = ("gear", 1e-4)

@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 ARRAY_CELLS := mt_bitcell mt_dummycell mt_replicacell mt_replicaoff
 
-.PHONY: all cells stimulus rtl setup test signoff check clean lowest flow flow-png datasheet-plots
+.PHONY: all cells stimulus rtl setup test signoff check clean lowest crossings flow flow-png datasheet-plots
 
 all: cells build/cells/maetrim_core.spice stimulus rtl layout
 
@@ -76,6 +76,27 @@ lowest: all
 	@status=0; for corner in tt ss ff sf fs; do \
 	  signoff sim sweeps/lowest.toml lowest --corner $$corner >> build/lowest.log 2>&1 || status=1; done; \
 	cat build/lowest.log; exit $$status
+
+# Each block's shortest bench at the crossings of the ranges, outside CI, one run at a time. The figures,
+# failures too, go into doc/crossings.rst.
+crossings: all
+	@mkdir -p build/crossings; rm -f build/crossings/crossings.log
+	@status=0; \
+	run() { out=$$1; shift; echo "== $$out" >> build/crossings/crossings.log; \
+	  signoff sim "$$@" -j 1 --out build/crossings/$$out >> build/crossings/crossings.log 2>&1 || status=1; }; \
+	for bench in monitor_block wake access sense energy; do \
+	  samples=; if [ $$bench = sense ]; then samples="--samples 3"; fi; \
+	  run $${bench}_ss_cold_0v90 sweeps/crossings.toml $$bench --corner ss --at vdd=0.9 --at temp=-20 $$samples; \
+	  run $${bench}_ff_hot_0v90 sweeps/crossings.toml $$bench --corner ff --at vdd=0.9 --at temp=85 $$samples; \
+	  if [ $$bench = energy ]; then continue; fi; \
+	  run $${bench}_ss_bcs sweeps/crossings.toml $$bench --corner ss_bcs $$samples; \
+	  run $${bench}_ff_wcs sweeps/crossings.toml $$bench --corner ff_wcs $$samples; \
+	done; \
+	run core_split_ss_cold_0v90 signoff/core.toml core_split --corner ss --at vdd=0.9 --at temp=-20; \
+	run core_split_ff_hot_0v90 signoff/core.toml core_split --corner ff --at vdd=0.9 --at temp=85; \
+	run core_split_ss_bcs sweeps/crossings.toml core_split --corner ss_bcs; \
+	run core_split_ff_wcs sweeps/crossings.toml core_split --corner ff_wcs; \
+	cat build/crossings/crossings.log; exit $$status
 
 # the controller through the stock OpenROAD flow; doc/controller_routed.png is drawn from its GDS
 flow:

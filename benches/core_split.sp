@@ -59,8 +59,9 @@ ctrip trip vss 11f
 .tran 10p 2.5n uic
 .save v(word_source) v(preb) v(wl0) v(rwl) v(rbl) v(trip) v(bl0) v(blb0)
 
-.meas tran split find par('v(blb0)-v(bl0)') when v(rbl)={vdd/2} fall=1
+* At ss, -20 C, 0.90 V RBL dips through VDD/2 just after the uic start, so both measures wait for the word line
+.meas tran split find par('v(blb0)-v(bl0)') when v(rbl)={vdd/2} fall=1 td={t_word}
 .meas tran split_mv param='split*1000'
-.meas tran rbl_delay trig v(word_source) val={vdd/2} rise=1 targ v(rbl) val={vdd/2} fall=1
+.meas tran rbl_delay trig v(word_source) val={vdd/2} rise=1 targ v(rbl) val={vdd/2} fall=1 td={t_word}
 .meas tran rbl_ps param='rbl_delay*1e12'
 .end

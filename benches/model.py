@@ -162,17 +162,14 @@ def replace_source(lines, name, text):
 def macro_deck(folder, run):
     """The access deck, with its stimulus swapped for the stepped supply and the word lines saved too."""
     text = (ROOT / "benches" / "access.sp").read_text()
-    replacements = {
-        "$ROOT/build/stimulus/access.inc": "model_stimulus.inc",
-        "wrdata access.dat ": "wrdata access.dat v(xdut.wl0) v(xdut.wl15) ",
-    }
-    for old, new in replacements.items():
-        if text.count(old) != 1:
-            raise RuntimeError(f"benches/access.sp no longer holds {old!r} once")
-        text = text.replace(old, new)
-    if text.count("\n.tran ") != 1:
-        raise RuntimeError("benches/access.sp no longer has one .tran line")
-    text = text.replace("\n.tran ", "\n.save v(xdut.wl0) v(xdut.wl15)\n.tran ")
+    stimulus_include = "$ROOT/build/stimulus/access.inc"
+    if text.count(stimulus_include) != 1:
+        raise RuntimeError(f"benches/access.sp no longer holds {stimulus_include!r} once")
+    text = text.replace(stimulus_include, "model_stimulus.inc")
+    # the read pieces need the word lines of both rows that the reads use
+    written = re.search(r"(?m)^wrdata access\.dat (.*)$", text)
+    if written is None or not {"v(xdut.wl0)", "v(xdut.wl15)"} <= set(written[1].split()):
+        raise RuntimeError("benches/access.sp no longer writes v(xdut.wl0) and v(xdut.wl15) to access.dat")
     text = re.sub(r"(?m)^\.end\s*$", "", text)
     source = folder / "macro_bench.sp"
     source.write_text(text + ".control\necho macro run finished\n.endc\n.end\n")

@@ -11,6 +11,10 @@ import sense_measure  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OFFSET_SAMPLE_NS = 4.0
+
+# Most calls have resolved by 2.5 ns. On five samples at tt, ss and ff the offsets matched those
+# read at 4 ns on every call.
+OFFSET_EARLY_NS = 2.5
 PERIOD_NS = 10.0
 
 
@@ -26,7 +30,7 @@ def write_deck(template, folder):
 def measure_offset(folder, vdd):
     session = sense_measure.Session(write_deck("sense_offset.sp", folder), folder / "sense_offset.log")
     try:
-        return sense_measure.offset_mv(session, vdd, OFFSET_SAMPLE_NS)
+        return sense_measure.offset_mv(session, vdd, OFFSET_SAMPLE_NS, OFFSET_EARLY_NS)
     finally:
         session.close()
 
@@ -34,6 +38,8 @@ def measure_offset(folder, vdd):
 def measure_split(folder, vdd):
     session = sense_measure.Session(write_deck("sense_split.sp", folder), folder / "sense_split.log")
     try:
+        # Nothing after the read's SAE is measured, so the run halts once SAE is high.
+        session.run(f"stop when time > {1.5 * PERIOD_NS:.6g}n when v(sae) > {0.9 * vdd:.6g}")
         session.run(f"tran 20p {2 * PERIOD_NS - 1:.6g}n uic")
         return sense_measure.split_mv(session, vdd, 1.5 * PERIOD_NS)
     finally:

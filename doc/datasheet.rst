@@ -271,6 +271,20 @@ comes from:
      - 0.091
      - 0.082
      - 0.086
+   * - Sense offset sigma, bitlines held at the supply, 20 samples (schematic, offset deck on the row's seeds)
+     -
+     - 24.8 mV
+     - 20.2 mV
+     - 30.6 mV
+     - 21.5 mV
+     - 28.7 mV
+   * - Sense offset sigma over split at the trimmed supply, 20 samples (schematic, signoff sim)
+     - 0.1666
+     - 0.096 (0.90 V)
+     - 0.075 (1.02 V)
+     - 0.116 (0.90 V)
+     - 0.086 (0.90 V)
+     - 0.112 (0.90 V)
    * - Trimmed supply (search on the schematic monitor with the controller RTL)
      -
      - 0.90 V
@@ -311,6 +325,13 @@ comes from:
 after 34f3af7 with the idle cycle ahead of the monitor's cycles put back. In
 the CI run of 34f3af7 itself the fs pattern run stopped at 819.3 ns
 (doc/failures.rst).
+
+The sense offset is the sigma of the input offset over the sense row's 20
+fixed-seed samples, found with both bitlines held at the supply through
+2 kohm, at each corner's own supply. The ratio rows at the trimmed supply come
+from ``signoff sim signoff/maetrim.toml sense --corner X --at vdd=0.9
+--samples 20`` (and at ss at 1.02 V) on the tree after e38e270; in CI the
+project row sense_margin_trimmed runs them at tt, ff, sf and fs.
 
 Read energy is 2.40 pJ at tt (extracted, limit 3 pJ): timing 0.61, decoder
 0.09, bitline restore 0.14, sense amplifiers 0.54, latches 0.16, output

@@ -223,10 +223,10 @@ ran the netlists on decks and sequences of its own.
      - The undriven bitline floated at 0.49 V through a write at ss, 1.08 V,
        and at 0.37 V at sf, 0.90 V, with the cell's 1 held by its minimum
        pull-up.
-     - Cross-coupled PMOS in the write driver hold it at VDDP. The word line
-       still leads WEN by about 180 ps.
-     - function rows at every corner; the WEN lead is listed in
-       signoff/pending (write_wen_lead).
+     - Cross-coupled PMOS in the write driver hold it at VDDP, and WEN now
+       rises from the decoder copy, at least 242 ps ahead of the word line.
+     - function rows at every corner; project rows write_wen_lead and
+       write_wen_release (access bench).
    * - T6
      - major
      - With another power-up seed the whole macro at sf stopped with

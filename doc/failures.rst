@@ -180,7 +180,9 @@ column latches was dropped. The gauge latches keep their seeded start and get
 no reset, because a reset would start both trim searches in the same state.
 In the clean-clone CI run of 219bf23 the tt trim run at 0.90 V passed, but the
 ss pattern at 0.90 V and 50 MHz (stretch) still stopped with "timestep too
-small" at 1.99 us, in its monitor cycles; that cause is not found yet.
+small" at 1.99 us, in its monitor cycles. After later changes it stopped at
+463.5 ns, in the reads, and with reltol 1e-4 in the reads and writes of the
+50 MHz run it passes (CI over its CPU aim, item 7).
 
 CI over its time limit
 ----------------------
@@ -295,12 +297,78 @@ Tried and dropped in that round:
 
 - A 400 ps or 1 ns step limit in the trim search, in place of 100 ps, took
   7% less CPU at ss. With the limit given as the fourth argument of ``tran``
-  beside a 100 ps print step, the run ended without an error at 426 ns, before
-  the search was done, so that form is not used anywhere.
+  beside a 100 ps print step, the run ended at 426 ns, before the search was
+  done, so the search keeps its 100 ps limit.
 - A 50 ps step limit on the sense bench's split deck halved its time but
   moved the split by 1.5%. A 100 ps limit moved it by 24%.
 - Looser absolute tolerances (abstol 1e-10, vntol 1e-5) in the accesses saved
   2% of the iterations.
+
+A third round followed the clean-clone CI run of 34f3af7 (657 CPU-minutes).
+There the stretch run at ss, 0.90 V and 50 MHz took its whole 45-minute bound
+and measured nothing, and a look at its log showed why:
+
+6. After "timestep too small" ngspice's ``resume`` starts the transient again
+   from time 0, so a run that stops early repeats itself until its bound. The
+   stimulus now has the deck compare the last time point with each solver
+   switch, and with the end of the run, and quit with an error where it falls
+   short. A forced stop in a small deck ended at once with exit code 1, and
+   the access deck at tt ran through unchanged.
+7. The stretch run itself stopped at 463.5 ns, in the reads, with the loose
+   trapezoidal solver (reltol 3e-4) and singular-matrix warnings at cell
+   nodes. Gear at 3e-4 got past that point and stopped at 1.637 us, at node
+   vddboard. Trapezoidal at 1e-4 ran through in 37 CPU-minutes and gave
+   0 errors, 0 retention errors, 16 stages of GAUGE and a 79.5 ns wake. The
+   reads and writes of runs with a clock slower than 15 ns now keep 1e-4.
+   The 10 ns runs are unchanged.
+
+Tried and dropped in that round:
+
+- The 1 ns step limit in the trim search again. At tt it took 484 in place of
+  537 CPU-seconds with the same code and gauge edges within 0.05%, but at ss
+  it stopped with "timestep too small" at 426 ns. That is the early end
+  recorded above, which was an abort and not a clean end.
+- itl4 at 5 and at 30 on the access deck gave the same iteration and time
+  point counts as the default. The rejected time points there (about 28%)
+  are rejected on truncation error, not on Newton iterations.
+
+In the same run a sense sample took about 14 s in its offset deck and 30 s
+in its split deck, about 60 CPU-minutes for the 100 samples of sense_margin.
+The sense bench's levers were each compared with a run of the bench before
+it on the same tree and the same five samples at tt, ss and ff:
+
+8. The offset search no longer runs the two ends of its 150 mV range first.
+   It takes the amplifier to call high above its offset and runs an end only
+   when the search closes on it, where a call the wrong way stops the run.
+   That is 13 transients in place of 15, through the same midpoints.
+9. Each offset transient first runs to 2.5 ns, and a call that has not
+   resolved there runs again to 4 ns. A transient to 2.6 ns took 0.55
+   CPU-seconds against 0.81 to 4.1 ns. An input 0.002 mV from the offset
+   resolved by 2.0 ns at tt, 1.2 V and by 2.5 ns at ss, 1.08 V. Two of the
+   195 calls reran, and two or three a sample at 0.90 V.
+10. The split deck halts with ``stop when`` once SAE of the read is high.
+    At sf, 0.90 V the transient took 16.8 in place of 18.6 CPU-seconds with
+    the same split (219.595 mV).
+
+Every offset_mv, split_mv and offset_per_split of the 15 samples matched
+the run before to six digits, in 368 in place of 446 CPU-seconds. The rest
+of a split sample is the deck itself: at tt the supply ramp and reset took
+5.0 CPU-seconds, the write cycle 3.7, the precharge after it 4.7, and
+reading the netlist 2.3.
+
+Tried and dropped on the sense bench:
+
+- Row 0 set to 1 by ``.ic`` and read at the first edge, in place of a write
+  and then a read. The transient took 8.0 in place of 17.7 CPU-seconds at
+  ff, but the split fell by 0.03 to 0.65% at tt and ss and by 1.1 to 3.0%
+  at ff. The read is then the first access after reset, so WE's register
+  holds 0 instead of falling at the read's edge, and SAE came about 4 ps
+  earlier at ff.
+- The same start with an idle cycle ahead of the read (CE at 0, WE at 1),
+  so that WE's register falls at the read's edge as after a write. The
+  transient took 14.5 in place of 17.7 CPU-seconds at ff, and the split
+  came within 0.96% and 0.19% on two ff samples. Dropped as too close to the
+  bound for a fifth of the deck's time.
 
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
@@ -331,8 +399,28 @@ under 90% of the supply for 5.7 ns, and to 0.37 V for 10.8 ns at sf, 0.90 V,
 50 MHz. Fix: two cross-coupled 0.5 um PMOS in mt_writedrv pull the far
 bitline to VDDP while the other is low. It now dips to 0.60 V (ss) and
 0.47 V (sf) before the flip, as on any read, and is back above 90% of the
-supply within 0.50 and 0.70 ns. The word line still leads WEN by about
-180 ps.
+supply within 0.50 and 0.70 ns. WEN now leads the word line (see Word line
+ahead of the write enable).
+
+Word line ahead of the write enable
+-----------------------------------
+
+WEN was made from WLEN through a minimum NAND2, which alone drove the 14 um
+input of the sixteen-unit inverter, so WEN rose 195 ps after the selected word
+line (access bench, sf, 1.08 V, -20 C). Every write began as a read, and the
+undriven bitline fell to 0.57 V there before the driver flipped the cell.
+Fix: WEN rises with the last stage of the decoder copy (CP6), through a NAND3
+with CLKI and CEQ, one delay stage ahead of DCLK. A NAND2 with the inverted
+WLEN holds it until WLEN has fallen, so the driver still lets go after the word
+line, and a four-unit NAND2 drives the sixteen-unit inverter. The access bench
+then gave WEN 242 ps (ff, -20 C) to 601 ps (ss, 85 C) ahead of the word line,
+the undriven bitline no lower than 0.98 V at ss and 0.99 V at sf, and WEN
+falling 68 to 158 ps after the word line was below 10% of the supply (175 ps
+before, at sf). The extra load on CLKI and CP6 delays the word line by 12 to
+24 ps, so access grew by 0.01 to 0.02 ns, and the gates that switch in every
+read raised the read energy at tt from 2.40 to 2.44 pJ. A variant that keeps
+the new gates quiet in reads (WEN's NAND3 taking CE and WE together) gave
+2.41 pJ on a copy of the energy deck, but has not been run at the corners.
 
 Core layout
 -----------

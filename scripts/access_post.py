@@ -1,4 +1,5 @@
-"""Clock-to-Q access time of the slowest bit from an access run, with the read path's split and row guard."""
+"""Clock-to-Q access time of the slowest bit from an access run, with the read path's split and row guard and
+the write driver's timing against the word line."""
 
 import bisect
 import os
@@ -12,6 +13,9 @@ CLOCK = "v(clk)"
 EDGE_WINDOW = 0.25
 SAE = "v(xdut.sae)"
 WLEN = "v(xdut.wlen)"
+WEN = "v(xdut.wen)"
+# the word line counts as off below this fraction of the supply
+WORD_LINE_OFF = 0.1
 PREDECODE = [f"v(xdut.xdecoder.p{group}{line})" for group in "ab" for line in range(4)]
 
 
@@ -24,15 +28,22 @@ def clock_edge(waves, index, period, vdd):
     return edge
 
 
-def lowest(waves, name, start, stop):
-    """Lowest sample of a column in [start, stop]."""
-    time = waves.time
-    values = waves.column(name)
+def highest(waves, name, start, stop):
+    """Highest sample of a column in [start, stop]."""
+    return -lowest_of(waves.time, [-v for v in waves.column(name)], name, start, stop)
+
+
+def lowest_of(time, values, name, start, stop):
     first = bisect.bisect_left(time, start)
     last = bisect.bisect_right(time, stop)
     if first >= last:
         raise ValueError(f"no samples of {name} between {start:g} and {stop:g} s")
     return min(values[first:last])
+
+
+def lowest(waves, name, start, stop):
+    """Lowest sample of a column in [start, stop]."""
+    return lowest_of(waves.time, waves.column(name), name, start, stop)
 
 
 def read_path(waves, reads, period, vdd):
@@ -70,7 +81,48 @@ def read_path(waves, reads, period, vdd):
             "bitline_low_mv": 1e3 * low, "row_guard_ps": 1e12 * min(guards)}
 
 
-def measure(waves, seq):
+def write_path(waves, seq, reads, period, vdd):
+    """WEN lead over the selected word line's rise and release after its fall (worst over the writes), lowest
+    undriven bitline during the writes, highest WEN during the reads."""
+    writes = [(index, cycle) for index, cycle in enumerate(seq) if cycle.ce and cycle.we and not cycle.sleep]
+    if not writes:
+        raise ValueError("the sequence has no writes")
+    leads = []
+    releases = []
+    far = None
+    for index, cycle in writes:
+        edge = clock_edge(waves, index, period, vdd)
+        line = f"v(xdut.wl{cycle.address})"
+        enable = waves.first_crossing(WEN, vdd / 2, edge, edge + period / 2, rising=True)
+        if enable is None:
+            raise ValueError(f"WEN did not rise in the write at {edge:g} s")
+        selected = waves.first_crossing(line, vdd / 2, edge, edge + period / 2, rising=True)
+        if selected is None:
+            raise ValueError(f"{line} did not rise in the write at {edge:g} s")
+        leads.append(selected - enable)
+
+        # the driver must hold its bitline until the word line is off
+        released = waves.first_crossing(WEN, vdd / 2, enable, edge + period, rising=False)
+        if released is None:
+            raise ValueError(f"WEN did not fall in the write at {edge:g} s")
+        closed = waves.first_crossing(line, WORD_LINE_OFF * vdd, selected, edge + period, rising=False)
+        if closed is None:
+            raise ValueError(f"{line} did not fall in the write at {edge:g} s")
+        releases.append(released - closed)
+
+        # a 1 is written by pulling BLB, so BL is the side left to the cross-coupled pull-ups
+        for bit in range(stimulus.BITS):
+            side = "bl" if (cycle.data >> bit) & 1 else "blb"
+            level = lowest(waves, f"v(xdut.{side}{bit})", edge, edge + period)
+            far = level if far is None else min(far, level)
+    stray = max(highest(waves, WEN, clock_edge(waves, index, period, vdd), stimulus.edge_time(index + 1, period))
+                for index, _, _, _ in reads)
+    return {"wen_lead_ps": 1e12 * min(leads), "wen_release_ps": 1e12 * min(releases),
+            "write_far_bitline_mv": 1e3 * far, "read_wen_mv": 1e3 * stray}
+
+
+def measure(waves, seq, writes=True):
+    """Read figures of the access reads of seq, and with writes the write driver's figures too."""
     period = waves.at("v(periodmark)", waves.time[-1]) * 1e-9
     vdd = waves.at("v(supplymark)", waves.time[-1])
     reads = [r for r in stimulus.expected_reads(seq) if r[1] == "access"]
@@ -101,6 +153,8 @@ def measure(waves, seq):
     if errors == 0 and len(toggled) == stimulus.BITS:
         figures["access_ns"] = worst * 1e9
     figures.update(read_path(waves, reads, period, vdd))
+    if writes:
+        figures.update(write_path(waves, seq, reads, period, vdd))
     return figures
 
 

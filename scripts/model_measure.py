@@ -47,7 +47,8 @@ def read_pieces(waves, seq, phase, vdd):
     the three add up to it.
     """
     part = segment(seq, phase)
-    figures = access_post.measure(with_supply(waves, vdd), part)
+    # the model times reads only, so the write driver's figures are left to the access bench
+    figures = access_post.measure(with_supply(waves, vdd), part, writes=False)
     if "access_ns" not in figures:
         raise ValueError(f"no access time at {vdd:g} V ({figures.get('access_errors')} read errors)")
     period = waves.at("v(periodmark)", waves.time[-1]) * 1e-9

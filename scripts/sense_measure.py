@@ -50,21 +50,27 @@ def decision(outp, outn, q, vdd):
     return called_high
 
 
-def bisect(decide, low, high, steps):
-    """Input at which decide() changes its answer, searched between low and high."""
+def threshold(decide, low, high, steps):
+    """Input above which decide() answers True, found by bisection between low and high.
+
+    The ends are tried only when the search closes on one of them, so a search inside the range
+    costs exactly steps runs. A decision that falls as the input rises drives the search to an end,
+    where it raises.
+    """
     if not low < high or steps < 1:
         raise ValueError("bisection needs low < high and at least one step")
-    at_low = decide(low)
-    at_high = decide(high)
-    if at_low == at_high:
-        raise MeasurementError(f"no change of decision between {low} and {high}")
+    bottom, top = low, high
     for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if decide(middle) == at_low:
-            low = middle
+        middle = 0.5 * (bottom + top)
+        if decide(middle):
+            top = middle
         else:
-            high = middle
-    return 0.5 * (low + high)
+            bottom = middle
+    if bottom == low and decide(low):
+        raise MeasurementError(f"decision already high at {low}")
+    if top == high and not decide(high):
+        raise MeasurementError(f"decision still low at {high}")
+    return 0.5 * (bottom + top)
 
 
 class Session:
@@ -118,21 +124,36 @@ class Session:
         self.log.close()
 
 
-def offset_mv(session, vdd, sample_ns, low_mv=-150.0, high_mv=150.0, steps=13):
+def offset_mv(session, vdd, sample_ns, early_ns=None, low_mv=-150.0, high_mv=150.0, steps=13):
     """Differential input (INP minus INN) at which the StrongARM changes its call.
 
     The range is half the smallest split at SAE, where an offset already fails the sense row. A
     narrower one lost samples at ff, where the small amplifier's offset passed 60 mV.
+
+    With early_ns, each input first runs only that far, and one that has not resolved there (as
+    near the offset) runs again to sample_ns.
     """
+    if early_ns is not None and not 0 < early_ns < sample_ns:
+        raise ValueError("the early sample must come before the last one")
+
+    def call(at_ns):
+        session.run("reset")
+        session.run(f"tran 2p {at_ns + 0.1:.6g}n")
+        outp = session.measure(f"find v(outp) at={at_ns}n")
+        outn = session.measure(f"find v(outn) at={at_ns}n")
+        q = session.measure(f"find v(q) at={at_ns}n")
+        return decision(outp, outn, q, vdd)
+
     def decide(dv_mv):
         session.run(f"alterparam dv={dv_mv * 1e-3:.9g}")
-        session.run("reset")
-        session.run(f"tran 2p {sample_ns + 0.1:.6g}n")
-        outp = session.measure(f"find v(outp) at={sample_ns}n")
-        outn = session.measure(f"find v(outn) at={sample_ns}n")
-        q = session.measure(f"find v(q) at={sample_ns}n")
-        return decision(outp, outn, q, vdd)
-    return bisect(decide, low_mv, high_mv, steps)
+        if early_ns is not None:
+            try:
+                return call(early_ns)
+            except MeasurementError:
+                pass
+        return call(sample_ns)
+
+    return threshold(decide, low_mv, high_mv, steps)
 
 
 def split_mv(session, vdd, start_ns):

@@ -122,6 +122,11 @@ WAKE_SOLVER = ("gear", 1e-4)
 ACCESS_SOLVER = ("trap", 1e-4)
 LOOSE_ACCESS_SOLVER = ("trap", 3e-4)
 LOOSE_BENCHES = ("pattern", "function", "checkerboard")
+# At 50 MHz the loose accesses stopped on 'timestep too small' at node vddboard (ss, 0.90 V, -20 C): at
+# 463.5 ns trapezoidal, at 1.637 us with gear. Trapezoidal at 1e-4 ran through, so clocks slower than
+# LONG_PERIOD_NS keep the tighter tolerance in those cycles.
+LONG_PERIOD_NS = 15
+LONG_PERIOD_ACCESS_SOLVER = ACCESS_SOLVER
 
 
 def signal_levels(seq, name):
@@ -242,12 +247,31 @@ def control_text(bench, seq):
     """The .control lines that run the transient, changing the solver where solver_switches says."""
     switches = solver_switches(seq, bench)
     lines = [f".csparam solver_switch{n}={{{cycles}*period_ns*1e-9}}" for n, (cycles, _) in enumerate(switches, 1)]
-    lines += [".control"]
-    for n, (_, (method, reltol)) in enumerate(switches, 1):
-        lines += [f"stop when time > $&solver_switch{n}", "run" if n == 1 else "resume", "delete all",
-                  f"option method={method} reltol={reltol:g}"]
-    lines += ["resume" if switches else "run", ".endc"]
+    lines += [".csparam run_end={stop_cycles*period_ns*1e-9-1e-12}",
+              f".csparam long_period={{period_ns > {LONG_PERIOD_NS}}}", ".control"]
+    for n, (_, solver) in enumerate(switches, 1):
+        lines += [f"stop when time > $&solver_switch{n}", "run" if n == 1 else "resume",
+                  *reached_or_quit(f"solver_switch{n}"), "delete all", *solver_lines(solver)]
+    lines += ["resume" if switches else "run", *reached_or_quit("run_end"), ".endc"]
     return lines
+
+
+def option_line(solver):
+    method, reltol = solver
+    return f"option method={method} reltol={reltol:g}"
+
+
+def solver_lines(solver):
+    if solver != LOOSE_ACCESS_SOLVER:
+        return [option_line(solver)]
+    return ["if $&long_period", f"  {option_line(LONG_PERIOD_ACCESS_SOLVER)}", "else", f"  {option_line(solver)}",
+            "end"]
+
+
+def reached_or_quit(mark):
+    """After an aborted transient a later resume would start the run again from time 0, so the deck quits."""
+    return ["let reached = time[length(time)-1]", f"if reached < $&{mark}",
+            f'  echo "error: the transient ended at $&reached s, short of {mark}"', "  quit 1", "end"]
 
 
 def include_text(bench, extracted=True, seed=POWER_UP_SEED):

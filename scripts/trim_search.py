@@ -44,7 +44,7 @@ class Monitor:
 def macro_monitor():
     def latch_ic(state):
         # Latches shut and the phase flops cleared from the first instant, so that no start state leaks away.
-        lines = [".ic v(xmon.openx)=0 v(xmon.open)=0 v(xmon.shut)=1.32 v(xmon.phase)=0 v(xmon.phaseb)=1.32"]
+        lines = [".ic v(xmon.shutx)=1.32 v(xmon.open)=0 v(xmon.shut)=1.32 v(xmon.phase)=0 v(xmon.phaseb)=1.32"]
         for k in range(16):
             # G is the inverted output on even latches and the true one on odd latches
             stored = state if k % 2 == 0 else 1 - state

@@ -59,7 +59,18 @@ xwlend WLEN WLEND VDD VSS mt_dly
 xpre CLKI WLEND PRE VDD VSS mt_nor2
 xpreb PRE PREB VDD VSS mt_inv4
 
-* write drivers follow the word line enable
-xwenb WLEN WEQ WENB VDD VSS mt_nand2
+* Write drivers. WEN rises with the decoder copy (CP6), a delay stage ahead of the word line enable, so
+* the driver holds its bitline low before the word line opens and the far bitline no longer dips as in a
+* read. It falls only after WLEN has fallen, so the driver still lets go after the word line.
+* minimum NAND3, CP6 on its bottom input, to load the decoder copy as little as possible
+xwene CLKI CEQ CP6 WENE VDD VSS mt_nand3
+
+* minimum gates: WENX is high from CP6 until WLEN falls, and drives only the NAND2 below
+xwenn WLEN WLENN VDD VSS mt_inv1
+xwenx WENE WLENN WENX VDD VSS mt_nand2
+
+* four units for the sixteen-unit input, sixteen units for the 32 driver gates of 2 um; a second
+* sixteen-unit inverter made the edge later, since the NAND2 then drives twice the input
+xwenb WENX WEQ WENB VDD VSS mt_nand2x4
 xwen WENB WEN VDD VSS mt_inv16
 .ends mt_control

@@ -39,26 +39,48 @@ PREDECODE_DELAY = 0.5e-9
 BITLINE_START = 0.8e-9
 BITLINE_STOP = 1.2e-9
 BITLINE_RESTORE = 5.5e-9
+WRITE_DIP = 1.4e-9
+WEN_FALL = 5.5e-9
+WORD_LINE_FALL = 5.3e-9
 
 
-def bitline(reads, drops, side, bit, end):
-    """The read's low side falls linearly from BITLINE_START, by drops[read][bit] at SAE, and stops at BITLINE_STOP."""
-    points = [(0.0, VDD)]
+def bitline(reads, drops, side, bit, end, writes=(), dips=None):
+    """The read's low side falls linearly from BITLINE_START, by drops[read][bit] at SAE, and stops at BITLINE_STOP.
+    In a write the driven side falls to 0 from BITLINE_START and the other dips by dips[write] at WRITE_DIP."""
+    cycles = []
     for number, (index, _, _, expected) in enumerate(reads):
         if ((expected >> bit) & 1) == (side == "bl"):
             continue
         edge = stimulus.edge_time(index, PERIOD)
         slope = drops[number][bit] / (SAE_DELAY - BITLINE_START)
         bottom = VDD - slope * (BITLINE_STOP - BITLINE_START)
-        points += [(edge + BITLINE_START, VDD), (edge + BITLINE_STOP, bottom),
-                   (edge + BITLINE_RESTORE, bottom), (edge + BITLINE_RESTORE + 0.2e-9, VDD)]
+        cycles.append([(edge + BITLINE_START, VDD), (edge + BITLINE_STOP, bottom),
+                       (edge + BITLINE_RESTORE, bottom), (edge + BITLINE_RESTORE + 0.2e-9, VDD)])
+    for number, (index, cycle) in enumerate(writes):
+        edge = stimulus.edge_time(index, PERIOD)
+        if ((cycle.data >> bit) & 1) == (side == "bl"):
+            dip = (dips or [0.0] * len(writes))[number]
+            cycles.append([(edge + WRITE_DIP - 0.2e-9, VDD), (edge + WRITE_DIP, VDD - dip),
+                           (edge + WRITE_DIP + 0.4e-9, VDD)])
+        else:
+            cycles.append([(edge + BITLINE_START, VDD), (edge + BITLINE_STOP, 0.0),
+                           (edge + BITLINE_RESTORE, 0.0), (edge + BITLINE_RESTORE + 0.2e-9, VDD)])
+    points = [(0.0, VDD)] + sorted(point for points in cycles for point in points)
     points.append((end, VDD))
     return points
 
 
-def access_run(path, delays, drops=None, enable_delay=0.7e-9):
+def access_writes():
+    seq = stimulus.access_sequence()
+    return [(index, cycle) for index, cycle in enumerate(seq) if cycle.ce and cycle.we]
+
+
+def access_run(path, delays, drops=None, enable_delay=0.7e-9, wen_rise=(0.8e-9, 0.8e-9), line_rise=(1.2e-9, 1.2e-9),
+               wen_fall=(WEN_FALL, WEN_FALL), dips=None, read_wen=0.0):
     """Q bits settle delays[read][bit] after the clock edge of each access read; the bitlines split by drops[read][bit]
-    at SAE, and the word line enable rises enable_delay after the edge, PREDECODE_DELAY after the predecode lines."""
+    at SAE, and the word line enable rises enable_delay after the edge, PREDECODE_DELAY after the predecode lines.
+    In each write WEN rises wen_rise[write] after the edge and falls wen_fall[write] after it, and the selected word
+    line rises line_rise[write] after it and falls at WORD_LINE_FALL; WEN sits at read_wen through the reads."""
     seq = stimulus.access_sequence()
     end = stimulus.stop_time(seq) * PERIOD
     clock = [(0.0, 0.0)]
@@ -90,9 +112,23 @@ def access_run(path, delays, drops=None, enable_delay=0.7e-9):
                     selected = (cycle.address >> shift) & 3 == line
                     levels.append((stimulus.edge_time(k, PERIOD) + PREDECODE_DELAY, VDD * selected))
             columns[f"v(xdut.xdecoder.p{group}{line})"] = step_points(levels, end)
+    writes = access_writes()
     for bit in range(16):
         for side in ("bl", "blb"):
-            columns[f"v(xdut.{side}{bit})"] = bitline(reads, drops, side, bit, end)
+            columns[f"v(xdut.{side}{bit})"] = bitline(reads, drops, side, bit, end, writes, dips)
+    wen = [(0.0, 0.0)]
+    lines = {cycle.address: [(0.0, 0.0)] for _, cycle in writes}
+    for number, (index, cycle) in enumerate(writes):
+        edge = stimulus.edge_time(index, PERIOD)
+        wen += [(edge + wen_rise[number], VDD), (edge + wen_fall[number], 0.0)]
+        lines[cycle.address] += [(edge + line_rise[number], VDD), (edge + WORD_LINE_FALL, 0.0)]
+    if read_wen:
+        for index, _, _, _ in reads:
+            edge = stimulus.edge_time(index, PERIOD)
+            wen += [(edge + 1e-9, read_wen), (edge + 2e-9, 0.0)]
+    columns["v(xdut.wen)"] = step_points(sorted(wen), end)
+    for address, levels in lines.items():
+        columns[f"v(xdut.wl{address})"] = step_points(levels, end)
     columns["v(periodmark)"] = [(0.0, 10.0), (end, 10.0)]
     columns["v(supplymark)"] = [(0.0, VDD), (end, VDD)]
     write_table(path, columns, end)
@@ -161,6 +197,62 @@ def test_access_without_sense_enable_fails(tmp_path):
     lines = (tmp_path / "access.dat").read_text().split("\n")
     names = lines[0].split()
     keep = [k for k, name in enumerate(names) if name != "v(xdut.sae)"]
+    (tmp_path / "access.dat").write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines if line.strip()) + "\n")
+    assert access_post.main([str(tmp_path)]) == 1
+
+
+def test_write_timing_known_answer(tmp_path):
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9), dips=[0.2, 0.2])
+    figures = access_post.measure(load(str(tmp_path / "access.dat")), stimulus.access_sequence())
+    assert figures["wen_lead_ps"] == pytest.approx(400, abs=3)
+    # the word line is off at 10% of the supply, 0.4 of a step past its midpoint
+    assert figures["wen_release_ps"] == pytest.approx(200 - 0.4 * EDGE * 1e12, abs=3)
+    assert figures["write_far_bitline_mv"] == pytest.approx(1e3 * (VDD - 0.2), abs=3)
+    assert figures["read_wen_mv"] == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("late_write", [0, 1])
+def test_write_timing_takes_the_worst_in_either_order(tmp_path, late_write):
+    wen_rise = [0.8e-9, 0.8e-9]
+    wen_rise[late_write] = 1.5e-9
+    wen_fall = [WEN_FALL, WEN_FALL]
+    wen_fall[1 - late_write] = WORD_LINE_FALL - 0.1e-9
+    dips = [0.1, 0.1]
+    dips[late_write] = 0.5
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9), wen_rise=wen_rise, wen_fall=wen_fall, dips=dips)
+    figures = access_post.measure(load(str(tmp_path / "access.dat")), stimulus.access_sequence())
+    # WEN after the word line gives a negative lead, and a release ahead of it a negative release
+    assert figures["wen_lead_ps"] == pytest.approx(-300, abs=3)
+    assert figures["wen_release_ps"] == pytest.approx(-100 - 0.4 * EDGE * 1e12, abs=3)
+    assert figures["write_far_bitline_mv"] == pytest.approx(1e3 * (VDD - 0.5), abs=3)
+
+
+def test_write_lead_follows_the_selected_row(tmp_path):
+    # only the second write (row 0) has its word line late; row 15's column must not stand in for it
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9), line_rise=(1.2e-9, 0.9e-9))
+    figures = access_post.measure(load(str(tmp_path / "access.dat")), stimulus.access_sequence())
+    assert figures["wen_lead_ps"] == pytest.approx(100, abs=3)
+
+
+def test_write_enable_in_a_read_shows(tmp_path):
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9), read_wen=0.6)
+    figures = access_post.measure(load(str(tmp_path / "access.dat")), stimulus.access_sequence())
+    assert figures["read_wen_mv"] == pytest.approx(600, abs=3)
+
+
+def test_write_enable_that_never_falls_fails(tmp_path):
+    # the second write's WEN falls only after the first read's edge
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9), wen_fall=(WEN_FALL, PERIOD + 2e-9))
+    with pytest.raises(ValueError, match="WEN did not fall"):
+        access_post.measure(load(str(tmp_path / "access.dat")), stimulus.access_sequence())
+
+
+@pytest.mark.parametrize("column", ["v(xdut.wen)", "v(xdut.wl0)"])
+def test_access_without_write_signals_fails(tmp_path, column):
+    access_run(tmp_path / "access.dat", uniform(4, 1.5e-9))
+    lines = (tmp_path / "access.dat").read_text().split("\n")
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if name != column]
     (tmp_path / "access.dat").write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines if line.strip()) + "\n")
     assert access_post.main([str(tmp_path)]) == 1
 

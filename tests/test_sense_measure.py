@@ -11,20 +11,28 @@ CASES = ROOT / "tests" / "cases"
 
 
 class FakeSession:
-    """Answers measures from a comparator with a known offset."""
+    """Answers measures from a comparator with a known offset, slow to resolve near it."""
 
-    def __init__(self, offset_mv, vdd=1.2):
+    def __init__(self, offset_mv, vdd=1.2, slow_mv=0.0, resolved_ns=3.0):
         self.offset_mv = offset_mv
         self.vdd = vdd
+        self.slow_mv = slow_mv
+        self.resolved_ns = resolved_ns
         self.dv_mv = None
         self.pending = []
+        self.stops = []
 
     def run(self, line):
         if line.startswith("alterparam dv="):
             self.dv_mv = 1e3 * float(line.split("=")[1])
         elif line.startswith("tran"):
+            stop = float(line.split()[2].rstrip("n"))
+            self.stops.append(stop)
             high = self.dv_mv > self.offset_mv
-            self.pending = [self.vdd if high else 0.0, 0.0 if high else self.vdd, self.vdd if high else 0.0]
+            if abs(self.dv_mv - self.offset_mv) < self.slow_mv and stop < self.resolved_ns:
+                self.pending = [0.5 * self.vdd, 0.5 * self.vdd, 0.5 * self.vdd]
+            else:
+                self.pending = [self.vdd if high else 0.0, 0.0 if high else self.vdd, self.vdd if high else 0.0]
         return ""
 
     def measure(self, expression):
@@ -105,22 +113,50 @@ def test_decision_latch_disagreeing_raises():
         sense_measure.decision(0.0, 1.2, 0.6, 1.2)
 
 
-@pytest.mark.parametrize("threshold", [3.7, -2.1, 0.0, 41.3])
-def test_bisect_finds_threshold(threshold):
-    found = sense_measure.bisect(lambda x: x > threshold, -60.0, 60.0, 14)
+class CountingDecision:
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.inputs = []
+
+    def __call__(self, value):
+        self.inputs.append(value)
+        return value > self.threshold
+
+
+@pytest.mark.parametrize("threshold", [3.7, -2.1, 0.0, 41.3, 59.99, -59.99])
+def test_threshold_found(threshold):
+    decide = CountingDecision(threshold)
+    found = sense_measure.threshold(decide, -60.0, 60.0, 14)
     assert found == pytest.approx(threshold, abs=0.01)
 
 
-def test_bisect_either_polarity():
-    found = sense_measure.bisect(lambda x: x < 5.5, -60.0, 60.0, 14)
-    assert found == pytest.approx(5.5, abs=0.01)
+def test_threshold_tries_ends_only_when_closed_on():
+    decide = CountingDecision(3.7)
+    sense_measure.threshold(decide, -60.0, 60.0, 14)
+    assert len(decide.inputs) == 14
+    assert -60.0 not in decide.inputs and 60.0 not in decide.inputs
+    decide = CountingDecision(59.999)
+    sense_measure.threshold(decide, -60.0, 60.0, 14)
+    assert decide.inputs[-1] == 60.0 and len(decide.inputs) == 15
 
 
-def test_bisect_without_change_raises():
+@pytest.mark.parametrize("threshold", [75.0, -75.0])
+def test_threshold_outside_range_raises(threshold):
     with pytest.raises(sense_measure.MeasurementError):
-        sense_measure.bisect(lambda x: True, -60.0, 60.0, 10)
+        sense_measure.threshold(CountingDecision(threshold), -60.0, 60.0, 14)
+
+
+@pytest.mark.parametrize("threshold", [5.5, -20.0])
+def test_threshold_falling_decision_raises(threshold):
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.threshold(lambda x: x < threshold, -60.0, 60.0, 14)
+
+
+def test_threshold_bad_range_raises():
     with pytest.raises(ValueError):
-        sense_measure.bisect(lambda x: x > 0, 60.0, -60.0, 10)
+        sense_measure.threshold(lambda x: x > 0, 60.0, -60.0, 10)
+    with pytest.raises(ValueError):
+        sense_measure.threshold(lambda x: x > 0, -60.0, 60.0, 0)
 
 
 @pytest.mark.parametrize("offset", [4.2, -7.9, 72.5, -131.0])
@@ -129,9 +165,41 @@ def test_offset_from_session(offset):
     assert found == pytest.approx(offset, abs=0.05)
 
 
-def test_offset_out_of_range_raises():
+def test_offset_swapped_outputs_raise():
+    class Swapped(FakeSession):
+        def run(self, line):
+            output = super().run(line)
+            if line.startswith("tran"):
+                self.pending = [self.pending[1], self.pending[0], self.vdd - self.pending[2]]
+            return output
+
     with pytest.raises(sense_measure.MeasurementError):
-        sense_measure.offset_mv(FakeSession(175.0), 1.2, 4.0)
+        sense_measure.offset_mv(Swapped(4.2), 1.2, 4.0)
+
+
+def test_offset_early_sample_falls_back_near_offset():
+    session = FakeSession(-7.9, slow_mv=1.0)
+    found = sense_measure.offset_mv(session, 1.2, 4.0, 2.5)
+    assert found == pytest.approx(-7.9, abs=0.05)
+    late = session.stops.count(4.1)
+    assert 1 <= late < 13
+    assert session.stops.count(2.6) == 13
+
+
+def test_offset_unresolved_at_last_sample_raises():
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.offset_mv(FakeSession(12.0, slow_mv=1.0, resolved_ns=5.0), 1.2, 4.0, 2.5)
+
+
+def test_offset_early_sample_after_last_raises():
+    with pytest.raises(ValueError):
+        sense_measure.offset_mv(FakeSession(3.0), 1.2, 4.0, 4.0)
+
+
+@pytest.mark.parametrize("offset", [175.0, -175.0])
+def test_offset_out_of_range_raises(offset):
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.offset_mv(FakeSession(offset), 1.2, 4.0)
 
 
 # split and figures

@@ -54,11 +54,37 @@ def test_control_text_switches_in_order():
                          ".csparam solver_switch5={82*period_ns*1e-9}"]
     body = lines[lines.index(".control"):]
     assert body.count("run") == 1 and body.count("resume") == 5
-    assert [line for line in body if line.startswith("option")] == [
-        "option method=gear reltol=0.0001", "option method=trap reltol=0.0003", "option method=gear reltol=0.0001",
-        "option method=trap reltol=0.0003", "option method=gear reltol=0.0001"]
-    assert body.index("run") < body.index("option method=trap reltol=0.0003") < body.index(
+    assert [line.strip() for line in body if line.strip().startswith("option")] == [
+        "option method=gear reltol=0.0001", "option method=trap reltol=0.0001", "option method=trap reltol=0.0003",
+        "option method=gear reltol=0.0001", "option method=trap reltol=0.0001", "option method=trap reltol=0.0003",
+        "option method=gear reltol=0.0001"]
+    assert body.index("run") < body.index("  option method=trap reltol=0.0003") < body.index(
         "stop when time > $&solver_switch3")
+
+
+def test_loose_accesses_tighten_on_a_long_period():
+    lines = stimulus.control_text("pattern", stimulus.pattern_sequence())
+    assert ".csparam long_period={period_ns > 15}" in lines
+    body = lines[lines.index(".control"):]
+    first = body.index("if $&long_period")
+    assert body[first:first + 5] == ["if $&long_period", "  option method=trap reltol=0.0001", "else",
+                                     "  option method=trap reltol=0.0003", "end"]
+    assert body.count("if $&long_period") == 2
+    # the access and energy benches keep their own solver at every period
+    access = stimulus.control_text("access", stimulus.access_sequence())
+    assert "if $&long_period" not in access and "option method=trap reltol=0.0001" in access
+
+
+def test_control_text_quits_when_a_segment_ends_short():
+    lines = stimulus.control_text("access", stimulus.access_sequence())
+    body = lines[lines.index(".control"):]
+    # one check after each run or resume, the last against the end of the transient
+    assert body.count("  quit 1") == body.count("run") + body.count("resume") == 4
+    assert [line for line in body if line.startswith("if reached")] == [
+        "if reached < $&solver_switch1", "if reached < $&solver_switch2", "if reached < $&solver_switch3",
+        "if reached < $&run_end"]
+    check = body.index("if reached < $&solver_switch2")
+    assert body.index("resume") < check < body.index("delete all", check) < body.index("option method=trap reltol=0.0001")
 
 
 def test_power_up_state_seeds_the_monitor_and_keeps_the_array_draws():

@@ -176,8 +176,12 @@ the datasheet from the folders of the last whole signoff run.
   the MAETRIM architecture (Verification plan). The accesses now run
   trapezoidal (reltol 3e-4 where bits are counted, 1e-4 in the access and
   energy benches), and gear carries the ramp and the power-up sleep at 3e-5
-  and the first wake and every later sleep, wake and monitor cycle at 1e-4. See doc/failures.rst
-  (simulation cost, CI over its time limit, CI over its CPU aim).
+  and the first wake and every later sleep, wake and monitor cycle at 1e-4.
+  With a clock slower than 15 ns (the 50 MHz stretch run) the reads and
+  writes keep 1e-4 too. A deck quits with an error where its transient stops
+  short, since ngspice would otherwise start it again from time 0. See
+  doc/failures.rst (simulation cost, CI over its time limit, CI over its CPU
+  aim).
 - The first access after SLEEP falls is accepted at the fourth rising edge of
   CLK, one more than the architecture first gave, because SLEEP can fall inside the
   first synchronizer flop's window. CE must be 0 from before SLEEP rises until

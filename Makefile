@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 ARRAY_CELLS := mt_bitcell mt_dummycell mt_replicacell mt_replicaoff
 
-.PHONY: all cells stimulus rtl setup test signoff check clean lowest crossings flow flow-png datasheet-plots
+.PHONY: all cells stimulus rtl setup test signoff check clean lowest crossings trim-temperature flow flow-png datasheet-plots
 
 all: cells build/cells/maetrim_core.spice stimulus rtl layout
 
@@ -97,6 +97,17 @@ crossings: all
 	run core_split_ss_bcs sweeps/crossings.toml core_split --corner ss_bcs; \
 	run core_split_ff_wcs sweeps/crossings.toml core_split --corner ff_wcs; \
 	cat build/crossings/crossings.log; exit $$status
+
+# The monitor-only trim search at every corner at -20, 27 and 85 C, outside CI, one run at a time. The codes,
+# failures too, go into doc/trim_temperature.rst.
+trim-temperature: all
+	@mkdir -p build/trim_temperature; rm -f build/trim_temperature/trim_temperature.log
+	@status=0; for corner in tt ss ff sf fs; do for temp in -20 27 85; do \
+	  echo "== $${corner}_$$temp" >> build/trim_temperature/trim_temperature.log; \
+	  signoff sim sweeps/trim_temperature.toml trim_temperature --corner $$corner --at temp=$$temp \
+	    --out build/trim_temperature/$${corner}_$$temp >> build/trim_temperature/trim_temperature.log 2>&1 || status=1; \
+	done; done; \
+	cat build/trim_temperature/trim_temperature.log; exit $$status
 
 # the controller through the stock OpenROAD flow; doc/controller_routed.png is drawn from its GDS
 flow:

@@ -46,8 +46,9 @@ MONITOR_CLOCK_NS = 2.0
 MONITOR_TAIL_NS = 13.0
 MONITOR_STEP_PS = 40
 
-# read path pieces share the law's threshold and exponent; each monitor piece has its own
-SHARED = [model_fit.READ_PIECES]
+# The read path pieces share the law's threshold and exponent. The latch delay is measured only where the edge
+# reaches the gauge with the latches open, often at two supplies, so it shares the stage's.
+SHARED = [model_fit.READ_PIECES, ("stage", "latch")]
 
 
 def macro_supplies(corner_vdd):
@@ -219,6 +220,7 @@ def monitor_deck(folder, vdd):
     saves = ["v(clk0)", "v(xmonitor0.arrival)", f"v(xmonitor0.enter{segment})", f"v(xmonitor0.leave{segment})",
              "v(xmonitor0.open)"]
     saves += [f"v(xmonitor0.tap{tap})" for tap in range(16)] + [f"v(g{bit}_0)" for bit in range(16)]
+    saves += [f"v(xmonitor0.xlatch{tap}.x)" for tap in range(16)]
     text = string.Template((ROOT / "benches" / "model_monitor.sp").read_text()).substitute(
         supplies=f"{vdd:.2f}", header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         stdcells=STDCELLS, monitor=ROOT / "spice" / "monitor.sp", pad=ROOT / "spice" / "pad.sp",
@@ -330,12 +332,17 @@ def main():
         points["pad_unit"].append((vdd, delays.pad_unit_ns))
         points["stage"].append((vdd, delays.stage_ns))
         points["capture"].append((vdd, delays.capture_ns))
+        if delays.latch_ns is not None:
+            points["latch"].append((vdd, delays.latch_ns))
     parameters = model_fit.fit_pieces(points, SHARED)
 
     march_errors, model = run_model(folder, parameters, corner_vdd, sorted(set(run.supplies) | set(monitors)))
     error = model_fit.largest_error_pct([(reads[vdd].access_ns, model[vdd][0]) for vdd in run.supplies])
 
+    gauge_error = max(abs(model[vdd][1] - monitors[vdd].gauge_count) for vdd in monitors)
+
     print(f"access_error_pct = {error:.4g}")
+    print(f"gauge_error_stages = {gauge_error}")
     print(f"march_errors = {march_errors}")
     for vdd in sorted(run.supplies):
         print(f"access_ns_{millivolts(vdd)}mv = {reads[vdd].access_ns:.5g}")

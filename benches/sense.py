@@ -12,8 +12,8 @@ import sense_measure  # noqa: E402
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OFFSET_SAMPLE_NS = 4.0
 
-# Most calls have resolved by 2.5 ns. On five samples at tt, ss and ff the offsets matched those
-# read at 4 ns on every call.
+# Most calls have resolved by 2.5 ns. On five samples each at tt, ss and ff, and at tt and ff at 0.90 V,
+# the offsets on floating bitlines matched those read at 4 ns on every call.
 OFFSET_EARLY_NS = 2.5
 PERIOD_NS = 10.0
 

@@ -3,13 +3,14 @@
 .include ${netlist}
 .include ${stdcells}
 ${monitor_includes}
+${pad_override}
 
 .param vtop=1.32
 .param vfloor=0.90
 .param vstep=0.05
 
-* clock, 100 MHz, buffered on the monitor supply
-vclock clock_source 0 pulse 0 {vtop} 2n 50p 50p 4.95n 10n
+* clock, 100 MHz unless a lock search asks for a shorter period, buffered on the monitor supply
+vclock clock_source 0 pulse 0 {vtop} 2n 50p 50p ${high_ns}n ${period_ns}n
 xclockbuf clk_mon clock_source vddp 0 sg13g2_buf_2
 
 * tester supply: code to volts, then source resistance and decoupling

@@ -197,6 +197,59 @@ The tester's settling dominates. The benches use a 5 ohm source with 1 nF of
 decoupling, which settles within 15 ns, so one search takes about 1 us of
 simulated time there.
 
+At 100 MHz the read path fits the period down to the 0.90 V floor at every
+corner, so a die at tt, ff, sf or fs ends at the floor, and a gauge stuck
+full would do the same. The lock bench therefore runs one search at each
+corner with PAD 0 and a shorter clock, chosen so that the macro's access
+fits the period at one code and misses it at the next code down. Each search
+must end on that code. The access times are the model bench's fits, and the
+codes come from LOCK_RUN.
+
+.. list-table:: Lock searches with PAD 0
+   :header-rows: 1
+
+   * - Corner
+     - Clock period
+     - Access at the lock
+     - Access one code lower
+     - Gauge at the lock and one code lower
+     - Lock
+   * - tt
+     - 3.0 ns
+     - 2.88 ns (0.97 V)
+     - 3.35 ns
+     - 8, 0
+     - code 7, 0.97 V
+   * - ss
+     - 3.5 ns
+     - 3.35 ns (1.02 V)
+     - 3.96 ns
+     - 9, 0
+     - code 6, 1.02 V
+   * - ff
+     - 2.2 ns
+     - 2.16 ns (0.97 V)
+     - 2.42 ns
+     - 7, 1
+     - code 7, 0.97 V
+   * - sf
+     - 3.3 ns
+     - 2.95 ns (0.97 V)
+     - 3.49 ns
+     - 13, 2
+     - code 7, 0.97 V
+   * - fs
+     - 2.6 ns
+     - 2.55 ns (1.02 V)
+     - 2.86 ns
+     - 7, 0
+     - code 6, 1.02 V
+
+With no padding the monitor locks close to where the read fails (37 to
+350 ps of access margin), so these searches show that the monitor tracks the
+read path at every corner; they are not a production setting. The PAD code
+for 100 MHz is still the one that makes ss lock at 1.02 V.
+
 Figures
 -------
 
@@ -213,7 +266,7 @@ comes from:
 
 .. list-table:: Figures at each corner (tt 1.20 V, 27 C; ss and sf 1.08 V, -20 C; ff and fs 1.32 V, 85 C)
    :header-rows: 1
-   :widths: 30 10 10 10 10 10 10 10
+   :widths: 30 10 12 12 12 12 12
 
    * - Figure
      - Limit
@@ -266,11 +319,18 @@ comes from:
      - 336 mV
    * - Sense offset sigma over split, 20 samples (schematic)
      - 0.1666
-     - 0.082
-     - 0.080
-     - 0.091
-     - 0.082
-     - 0.086
+     - 0.102 (2)
+     - 0.080 (3)
+     - 0.121 (2)
+     - 0.082 (3)
+     - 0.086 (3)
+   * - Sense offset sigma, floating bitlines, 20 samples (schematic)
+     -
+     - 31.9 mV (2)
+     -
+     - 41.4 mV (2)
+     -
+     -
    * - Sense offset sigma, bitlines held at the supply, 20 samples (schematic, offset deck on the row's seeds)
      -
      - 24.8 mV
@@ -280,11 +340,11 @@ comes from:
      - 28.7 mV
    * - Sense offset sigma over split at the trimmed supply, 20 samples (schematic, signoff sim)
      - 0.1666
-     - 0.096 (0.90 V)
-     - 0.075 (1.02 V)
-     - 0.116 (0.90 V)
-     - 0.086 (0.90 V)
-     - 0.112 (0.90 V)
+     - 0.115 (0.90 V) (2)
+     - 0.075 (1.02 V) (3)
+     - 0.145 (0.90 V) (2)
+     - 0.086 (0.90 V) (3)
+     - 0.112 (0.90 V) (3)
    * - Trimmed supply (search on the schematic monitor with the controller RTL)
      -
      - 0.90 V
@@ -326,12 +386,24 @@ after 34f3af7 with the idle cycle ahead of the monitor's cycles put back. In
 the CI run of 34f3af7 itself the fs pattern run stopped at 819.3 ns
 (doc/failures.rst).
 
+(2) From ``signoff sim signoff/maetrim.toml sense --corner tt`` and
+``--corner ff``, which run each corner's own supply and 0.90 V, and from
+``--corner tt --at vdd=0.9``, on the tree after fef7f45 with the offset deck
+on floating bitlines (doc/failures.rst, Offset measured on held bitlines).
+
+(3) With both bitlines held at the supply, before that change, and not
+rerun since.
+
 The sense offset is the sigma of the input offset over the sense row's 20
-fixed-seed samples, found with both bitlines held at the supply through
-2 kohm, at each corner's own supply. The ratio rows at the trimmed supply come
-from ``signoff sim signoff/maetrim.toml sense --corner X --at vdd=0.9
---samples 20`` (and at ss at 1.02 V) on the tree after e38e270; in CI the
-project row sense_margin_trimmed runs them at tt, ff, sf and fs.
+fixed-seed samples, at each corner's own supply. The offset deck precharges
+both bitlines to the supply, releases them, pulls one down by the test split
+and then raises SAE, so that the amplifier's kickback moves the floating
+lines as in a read. Held at the supply through 2 kohm, as in the runs marked
+(3), the lines gave offsets 1.32 to 1.53 times lower on the 20 ff samples.
+The ratio rows at the trimmed supply marked (3) come from ``signoff sim
+signoff/maetrim.toml sense --corner X --at vdd=0.9 --samples 20`` (and at ss
+at 1.02 V) on the tree after e38e270; in CI the project row
+sense_margin_trimmed runs them at tt, ff, sf and fs.
 
 Read energy is 2.40 pJ at tt (extracted, limit 3 pJ): timing 0.61, decoder
 0.09, bitline restore 0.14, sense amplifiers 0.54, latches 0.16, output
@@ -372,10 +444,11 @@ synthesizer, padding and gauge, so that GAUGE comes out as a thermometer code.
 The model bench fits its parameters at each corner from the extracted macro
 at three supplies and from the monitor at four, writes them to
 model_params.svh, and runs a full march C- at the corner's supply. The march
-gave no error at any corner. The model's gauge reads about two stages high
-where the edge stops inside the gauge (15 against 13 stages at tt, 0.90 V),
-because its capture time leaves out the gauge latch's own delay; this is
-listed in signoff/pending.
+gave no error at any corner. A gauge stage counts only where its tap
+switched a latch input delay before the latches closed. The model bench
+measures that delay from each tap to its latch's storage node, on the taps
+that switch while the latches are open, and fits it with the stage's
+threshold and exponent. GAUGE_COUNTS_PLACEHOLDER
 
 Trim controller
 ---------------

@@ -137,8 +137,10 @@ Second review
      - major
      - A die trimmed once at one temperature runs at the other end of the
        range with a stored code that may be one step too low.
-     - Open. The trim temperature and the PAD and guard that keep one stored
-       code safe from -20 to 85 C are still to be chosen.
+     - Searches at -20, 27 and 85 C (doc/trim_temperature.rst) found fs at
+       27 C one code below its cold search with PAD 7. Trimming at 27 C with
+       PAD 8 kept every corner at or above both ends, and is the chosen
+       procedure. The trim bench does not use it yet.
      - listed in signoff/pending until the trim bench runs the stored code at
        both temperature ends.
    * - R3
@@ -154,9 +156,11 @@ Second review
      - A gauge that always reads full walks every search to the floor, where
        most corners are expected to end anyway, and both trim rows pass.
      - The ss search must lock above the floor (project row), and the bench
-       prints the count at every step.
-     - trim bench row trim_locks_above_floor; a search that locks above the
-       floor at every corner is listed in signoff/pending.
+       prints the count at every step. The lock bench searches at every
+       corner at a clock period where the read path fails above the floor,
+       and must end on the characterized code.
+     - trim bench row trim_locks_above_floor; trim_lock bench rows
+       trim_lock_predicted and trim_lock_above_floor at every corner.
    * - R5
      - major
      - No bench reads GAUGE at the macro's pins with TRIM at 1, so a reversed
@@ -248,14 +252,23 @@ ran the netlists on decks and sequences of its own.
      - The trim locks where the padding says, not where the read path fails:
        at ss 74% of the synthesized edge is padding, and PAD was chosen to
        make the ss search lock above the floor.
-     - Open. PAD is to be characterized against the read path's own limit.
-     - listed in signoff/pending (trim_lock_every_corner, trim_temperature).
+     - The lock bench (benches/trim_lock.py) runs one search at each corner
+       with no padding and a clock period at which the read path fails
+       between two codes above the floor (2.2 ns at ff to 3.5 ns at ss). At
+       every corner the search ends on the code where the macro's access
+       still fits the period, and a gauge stuck full would end at the floor.
+       PAD at 100 MHz is still the code that makes ss lock at 1.02 V, and the
+       trim temperature is not chosen yet.
+     - trim_lock bench, rows trim_lock_predicted and trim_lock_above_floor;
+       trim_temperature listed in signoff/pending.
    * - T9
      - minor
      - The sense rows run at each corner's own supply, while four corners run
        at 0.90 V after trim.
-     - Open.
-     - listed in signoff/pending (sense_at_trimmed_supply).
+     - The project row sense_margin_trimmed runs the sense bench at 0.90 V at
+       tt, ff, sf and fs (ss trims to 1.02 V). The offset sigma is given at
+       each corner's own supply and at 0.90 V in the datasheet.
+     - sense bench, row sense_margin_trimmed.
    * - T10
      - major
      - The whole signoff run took 699 CPU-minutes, against an aim of 240.

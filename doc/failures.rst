@@ -104,6 +104,83 @@ triode before the latch takes over, so the latch pair's mismatch counts about
 1.5 times at the input. The capacitors that cured this cost 1 pJ a read and
 were removed (see Read energy).
 
+Offset measured on held bitlines
+--------------------------------
+
+The sense bench first found the offset with both amplifier inputs held at
+the supply through 2 kohm and 60 fF. In a read the bitlines float: they are
+precharged, released, one of them falls, and SAE rises while both float on
+about 20 fF. The StrongARM's kickback then pulls both lines down during the
+decision, from 1.35 to 1.16 V at ff, 1.32 V and from 0.92 to 0.82 V at tt,
+0.90 V. The held lines never saw that, and read the offset low. On the 20 ff samples of
+the sense row the floating lines read each offset 1.32 to 1.53 times the held
+figure.
+
+The offset deck (benches/sense_offset.sp) now runs the read's sequence. The
+lines are precharged by mt_precharge, released by PREB with a 130 ps edge
+(they overshoot the supply by about 30 mV, as in the split deck), the line
+that dv selects is pulled to dv below the other through a 250 ohm switch,
+and the switch opens 30 ps before the SAE edge starts. Each line carries the
+17.5 fF of extracted wire, 2.2 fF for the access devices of the 16 cells, the
+precharge and an idle write driver. The 2.2 fF comes from an AC run of
+mt_column with its word lines low and alternate data, which gave 2.1, 2.2
+and 2.3 fF at ff, tt and ss. On five ff samples the lumped cells gave the
+offsets of the full mt_column within 0.08 mV (0.29 mV on the fifth) for a
+third of the CPU time (9 against 27 CPU-seconds a search). The amplifier comes
+first in the deck, so that each seed still draws the same amplifier, and
+the bisection keeps its 150 mV range and 13 steps. The read at 2.5 ns still
+holds: on five samples each at tt, ss and ff and at tt and ff at 0.90 V,
+every offset matched the search read at 4 ns only.
+
+One tt sample at 0.90 V (seed 19) stayed undecided to 4 ns at 14.94 mV,
+between calls at 14.65 mV (low) and 15.23 mV (high), and the run stopped.
+Run on to 12 ns, its inner nodes sat together at 0.37 V from 0.7 to 3.5 ns,
+where the latch's NMOS pair barely conducts at 0.90 V, and the call came
+at about 5 ns. An input left undecided at 4 ns now ends the search as the
+offset, provided the search already has calls both ways and they lie within
+1 mV of each other (scripts/sense_measure.py). Anywhere else it still stops
+the run.
+
+.. list-table:: Offset sigma and offset sigma over split, 20 samples, held and floating bitlines
+   :header-rows: 1
+
+   * - Corner, supply
+     - Held, mV
+     - Floating, mV
+     - Held, ratio
+     - Floating, ratio
+   * - tt, 1.20 V
+     - 24.8
+     - 31.9
+     - 0.082
+     - 0.102
+   * - ff, 1.32 V
+     - 30.6
+     - 41.4
+     - 0.091
+     - 0.121
+   * - tt, 0.90 V
+     -
+     - 26.1
+     - 0.096
+     - 0.115
+   * - ff, 0.90 V
+     -
+     - 33.0
+     - 0.116
+     - 0.145
+
+The floating figures come from ``signoff sim signoff/maetrim.toml sense
+--corner tt`` and ``--corner ff``, which run each corner's own supply and
+0.90 V, on the tree after fef7f45 with this deck. The tt figures at 0.90 V
+come from ``--corner tt --at vdd=0.9`` with the end on an undecided input,
+which changed only seed 19. ``--corner ff --at vdd=0.9`` repeated the ff
+figures at 0.90 V exactly. The held figures are those of the CI run of
+34f3af7 and of the datasheet's runs at 0.90 V. A floating sample took 27 to
+32 CPU-seconds, of which the offset search took about 9 at the corner's own
+supply (6.5 held) and 9 to 13 at 0.90 V. The tt and ff runs of both rows took
+20.4 and 18.9 CPU-minutes. ss, sf and fs have not been rerun.
+
 Output driver leakage
 ---------------------
 
@@ -518,6 +595,21 @@ capacitance or fanout limit at the slow or the fast corner. The hold margin
 was raised from 0.05 to 0.1 ns at the same time, which gives 0.125 ns of hold
 slack at fast.
 
+Stored code one step low when cold
+----------------------------------
+
+A die is trimmed once and keeps its code from -20 to 85 C. Monitor-only
+searches with PAD 7 at the three temperatures (doc/trim_temperature.rst)
+ended on the same code at ss, tt, sf and ff, but fs ended at 0.90 V at 27 C
+and at 0.92 V at -20 C. Below about 1.02 V the lv devices are past their
+temperature inversion, so a cold die is the slow one, and the synthesized
+edge at -20 C came 0.10 to 0.27 ns later than at 27 C, 2 to 4 gauge stages.
+A die trimmed at room temperature within about 4 stages of the guard would
+lock one code low for the cold end. Fix: trim at 27 C with PAD 8, one unit
+more than the characterized code, which put every corner's 27 C search at or
+above both ends. The trim bench still searches with PAD 7 at each corner's
+own temperature (signoff/pending, trim_temperature).
+
 Model bench monitor runs
 ------------------------
 
@@ -533,8 +625,15 @@ Model bench monitor runs
   synthesized edge, padding unit, gauge stage and capture times of the
   operating-point start within 0.05%, and the same gauge counts, and the four
   runs at sf converged in 1.4 CPU-minutes.
-- The model's gauge reads about 2 stages high where the edge stops inside the
+- The model's gauge read about 2 stages high where the edge stops inside the
   gauge (15 against 13 stages at tt, 0.90 V), because the capture piece is
-  timed from the clock to the gauge latches closing and leaves out the
-  latch's own input delay. The access time, which the row model_access
-  judges, does not depend on it.
+  timed from the clock to the gauge latches closing and left out the
+  latch's own input delay. A stage is captured only if its tap switched a
+  clocked-inverter delay before the latch closed: at tt, 0.90 V, tap 12
+  switched 155 ps before OPEN fell and was held, tap 13 switched 96 ps before
+  and was not. Fix: the model bench measures a latch piece, from a tap to the
+  latch's storage node, on the taps that switch while the latches are open
+  (109 ps at 0.90 V and 82 ps at 1.00 V at tt, the even latches about 45 ps
+  slower than the odd ones), fits it with the stage's threshold and exponent,
+  and the model takes it off the capture. The refit on the data of a model
+  run at tt gave 13 stages at 0.90 V, as the transistors do.

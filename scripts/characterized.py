@@ -1,5 +1,6 @@
-"""The characterized PAD code and guard count, read from spice/pad.sp where they are kept."""
+"""The characterized PAD code and guard count, read from spice/pad.sp where they are kept, and the lock periods."""
 
+import dataclasses
 import os
 import re
 
@@ -17,3 +18,34 @@ def parameters(path=PAD_FILE):
         if name not in values:
             raise ValueError(f"{path} has no .param {name}")
     return values
+
+
+@dataclasses.dataclass(frozen=True)
+class Lock:
+    period_ns: float
+    pad_code: int
+    # supply code on which the search ends
+    code: int
+
+
+# A clock period for each corner at which the macro's read path fails between two codes above the 0.90 V floor,
+# with no padding, so that a search there ends above the floor where the read path limits. Each was found with
+# one search from start state 0 on the monitor alone, and the access times are the model bench's fits.
+LOCKS = {
+    # access 2.88 ns at 0.97 V, 3.35 ns at 0.92 V
+    "tt": Lock(3.0, 0, 7),
+    # access 3.35 ns at 1.02 V, 3.96 ns at 0.97 V
+    "ss": Lock(3.5, 0, 6),
+    # access 2.16 ns at 0.97 V, 2.42 ns at 0.92 V
+    "ff": Lock(2.2, 0, 7),
+    # access 2.95 ns at 0.97 V, 3.49 ns at 0.92 V
+    "sf": Lock(3.3, 0, 7),
+    # access 2.55 ns at 1.02 V, 2.86 ns at 0.97 V
+    "fs": Lock(2.6, 0, 6),
+}
+
+
+def lock(corner):
+    if corner not in LOCKS:
+        raise ValueError(f"no lock period is characterized for corner {corner!r}")
+    return LOCKS[corner]

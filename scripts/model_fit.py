@@ -7,7 +7,7 @@ import numpy
 
 # pieces of the model, as model_params.svh names them
 READ_PIECES = ("wordline", "sense", "output")
-MONITOR_PIECES = ("synth", "pad_unit", "stage", "capture")
+MONITOR_PIECES = ("synth", "pad_unit", "stage", "capture", "latch")
 PIECES = READ_PIECES + MONITOR_PIECES
 
 # search range of the law's threshold and exponent
@@ -29,9 +29,9 @@ def law(k_ns, vt, alpha, vdd):
     return k_ns * vdd / (vdd - vt) ** alpha
 
 
-def _check(points):
-    if len(points) < 2:
-        raise FitError("a piece needs two points at least")
+def _check(points, fewest):
+    if len(points) < fewest:
+        raise FitError(f"a piece needs {fewest} points at least")
     for vdd, delay in points:
         if not (math.isfinite(vdd) and math.isfinite(delay)) or vdd <= 0 or delay <= 0:
             raise FitError(f"point ({vdd!r} V, {delay!r} ns) is not a positive delay at a positive supply")
@@ -59,8 +59,9 @@ def fit_group(groups):
     groups is a list of point lists [(vdd, ns), ...]. Returns (ks, vt, alpha). The residual is taken on the log
     of the delay, so every point weighs by its relative error.
     """
+    # a piece that shares its threshold and exponent may rest on one point
     for points in groups:
-        _check(points)
+        _check(points, 1 if len(groups) > 1 else 2)
     count = sum(len(points) for points in groups)
     if count <= len(groups) + 2:
         raise FitError(f"{count} points cannot check {len(groups) + 2} parameters")

@@ -9,6 +9,8 @@ from waveforms import Waveforms
 GAUGE_STAGES = 16
 # stage delay is averaged over this many taps at least when the last ones have not switched by the end
 FEWEST_TAPS = 4
+# the gauge latches count as open once OPEN is past this share of the supply
+OPEN_LEVEL = 0.9
 
 
 @dataclasses.dataclass
@@ -25,6 +27,8 @@ class MonitorDelays:
     pad_unit_ns: float
     stage_ns: float
     capture_ns: float
+    # tap to latch storage node, None where no tap switched inside the open window
+    latch_ns: float | None
     gauge_count: int
 
 
@@ -81,7 +85,9 @@ def monitor_delays(waves, number, vdd, launch_after, pad_code, period):
     The synthesized
     delay runs from the launch edge to the gauge entry less the padding; the padding unit is taken on the
     longest segment switched in; the stage delay over the taps passed; the capture delay from the next
-    rising edge to OPEN falling. The gauge count is read at the end of the run.
+    rising edge to OPEN falling; the latch delay from a tap to its latch's storage node X, over the taps that
+    switch while the latches are open, as the mean of the even and the odd latches, since X rises in one and
+    falls in the other. The gauge count is read at the end of the run.
 
     At a low supply the reset edge of the cycle before may still be in the padding line at the launch, so
     every crossing is taken in the direction of the launched edge: the padding segments' ends fall, the gauge
@@ -129,7 +135,33 @@ def monitor_delays(waves, number, vdd, launch_after, pad_code, period):
     shut = waves.first_crossing(f"v({prefix}.open)", half, capture, stop, rising=False)
     if shut is None:
         raise ValueError(f"{prefix}: the gauge latches did not close at the capture")
+    opened = waves.first_crossing(f"v({prefix}.open)", OPEN_LEVEL * vdd, launch, capture, rising=True)
+    latch = None
+    if opened is not None:
+        latch = latch_delay(waves, prefix, vdd, [(tap, when) for tap, when in enumerate(taps) if opened <= when],
+                            shut)
     count = 0
     for bit in range(GAUGE_STAGES):
         count += waves.at(f"v(g{bit}_{number})", stop) > half
-    return MonitorDelays(synth * 1e9, unit * 1e9, stage * 1e9, (shut - capture) * 1e9, count)
+    latch_ns = None if latch is None else latch * 1e9
+    return MonitorDelays(synth * 1e9, unit * 1e9, stage * 1e9, (shut - capture) * 1e9, latch_ns, count)
+
+
+def latch_delay(waves, prefix, vdd, taps, shut):
+    """Mean tap-to-X delay of the even and the odd latches over (tap, crossing) pairs, or None without both.
+
+    X is the inverted tap, so it rises on even taps and falls on odd ones. X still holds the last capture when
+    the latches open, so a tap that switches before X has settled back to rest would read short and is left out.
+    """
+    delays = {0: [], 1: []}
+    for tap, when in taps:
+        node = f"v({prefix}.xlatch{tap}.x)"
+        at_rest = waves.at(node, when)
+        if (at_rest > (1 - OPEN_LEVEL) * vdd) if tap % 2 == 0 else (at_rest < OPEN_LEVEL * vdd):
+            continue
+        stored = waves.first_crossing(node, vdd / 2, when, shut, rising=tap % 2 == 0)
+        if stored is not None:
+            delays[tap % 2].append(stored - when)
+    if not delays[0] or not delays[1]:
+        return None
+    return (sum(delays[0]) / len(delays[0]) + sum(delays[1]) / len(delays[1])) / 2

@@ -19,6 +19,10 @@ class MeasurementError(RuntimeError):
     pass
 
 
+class Unresolved(MeasurementError):
+    pass
+
+
 def check_output(text):
     found = ngspice_log.failures(text)
     if found:
@@ -43,32 +47,46 @@ def parse_measure(text, name):
 def decision(outp, outn, q, vdd):
     """True when the latch called INP above INN; an unresolved or inconsistent read raises."""
     if abs(outp - outn) < 0.5 * vdd:
-        raise MeasurementError(f"sense amplifier unresolved: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
+        raise Unresolved(f"sense amplifier unresolved: OUTP {outp:.3f} V, OUTN {outn:.3f} V")
     called_high = outp > outn
     if called_high and q < 0.8 * vdd or not called_high and q > 0.2 * vdd:
         raise MeasurementError(f"latch output {q:.3f} V disagrees with the sense amplifier")
     return called_high
 
 
-def threshold(decide, low, high, steps):
+def threshold(decide, low, high, steps, settle=0.0):
     """Input above which decide() answers True, found by bisection between low and high.
 
     The ends are tried only when the search closes on one of them, so a search inside the range
     costs exactly steps runs. A decision that falls as the input rises drives the search to an end,
     where it raises.
+
+    decide() may answer None where it cannot call an input. That input is taken as the threshold
+    once the search has had answers both ways and has closed to within settle around it; anywhere
+    else, and at the ends, it raises.
     """
     if not low < high or steps < 1:
         raise ValueError("bisection needs low < high and at least one step")
+
+    def called(value, at_end=False):
+        answer = decide(value)
+        if answer is None and (at_end or bottom == low or top == high or top - bottom > settle):
+            raise MeasurementError(f"no decision at {value:.6g}, with the search {top - bottom:.3g} wide")
+        return answer
+
     bottom, top = low, high
     for _ in range(steps):
         middle = 0.5 * (bottom + top)
-        if decide(middle):
+        answer = called(middle)
+        if answer is None:
+            return middle
+        if answer:
             top = middle
         else:
             bottom = middle
-    if bottom == low and decide(low):
+    if bottom == low and called(low, at_end=True):
         raise MeasurementError(f"decision already high at {low}")
-    if top == high and not decide(high):
+    if top == high and not called(high, at_end=True):
         raise MeasurementError(f"decision still low at {high}")
     return 0.5 * (bottom + top)
 
@@ -124,14 +142,16 @@ class Session:
         self.log.close()
 
 
-def offset_mv(session, vdd, sample_ns, early_ns=None, low_mv=-150.0, high_mv=150.0, steps=13):
+def offset_mv(session, vdd, sample_ns, early_ns=None, low_mv=-150.0, high_mv=150.0, steps=13, settle_mv=1.0):
     """Differential input (INP minus INN) at which the StrongARM changes its call.
 
     The range is half the smallest split at SAE, where an offset already fails the sense row. A
     narrower one lost samples at ff, where the small amplifier's offset passed 60 mV.
 
     With early_ns, each input first runs only that far, and one that has not resolved there (as
-    near the offset) runs again to sample_ns.
+    near the offset) runs again to sample_ns. An input still unresolved at sample_ns ends the
+    search there if the calls around it are at most settle_mv apart, since on floating bitlines
+    the amplifier can stay undecided for 4 ns within a fraction of a millivolt of its offset.
     """
     if early_ns is not None and not 0 < early_ns < sample_ns:
         raise ValueError("the early sample must come before the last one")
@@ -151,9 +171,12 @@ def offset_mv(session, vdd, sample_ns, early_ns=None, low_mv=-150.0, high_mv=150
                 return call(early_ns)
             except MeasurementError:
                 pass
-        return call(sample_ns)
+        try:
+            return call(sample_ns)
+        except Unresolved:
+            return None
 
-    return threshold(decide, low_mv, high_mv, steps)
+    return threshold(decide, low_mv, high_mv, steps, settle_mv)
 
 
 def split_mv(session, vdd, start_ns):

@@ -27,6 +27,7 @@ SETTLE_NS = 15
 RESET_NS = 12
 START_NS = 25
 STEP_CYCLES = 20
+PERIOD_NS = 10
 
 
 
@@ -101,7 +102,8 @@ def spice_environment(folder):
     return dict(os.environ)
 
 
-def search_deck(folder, monitor, start_state, guard=GUARD, rsource=5, cdecouple="1n"):
+def search_deck(folder, monitor, start_state, guard=GUARD, rsource=5, cdecouple="1n", period_ns=PERIOD_NS,
+                pad_code=None):
     gauge = [f"gauge{k}" for k in range(16)]
     digital = [f"g{k}" for k in reversed(range(16))]
     fields = {
@@ -110,6 +112,9 @@ def search_deck(folder, monitor, start_state, guard=GUARD, rsource=5, cdecouple=
         "stdcells": STDCELLS,
         "monitor_includes": "\n".join(f".include {path}" for path in monitor.includes),
         "monitor_cell": monitor.cell,
+        "pad_override": "" if pad_code is None else f".param pad_code={pad_code}",
+        "period_ns": f"{period_ns:g}",
+        "high_ns": f"{period_ns / 2 - 0.05:g}",
         "rsource": rsource,
         "cdecouple": cdecouple,
         "settle_ns": SETTLE_NS,
@@ -125,7 +130,8 @@ def search_deck(folder, monitor, start_state, guard=GUARD, rsource=5, cdecouple=
         "analog_saves": f"v({monitor.edge_node}) v({monitor.span_node})",
         "analog_file": "analog.txt",
         "digital_file": "digital.vcd",
-        "stop_ns": START_NS + 20 + 11 * STEP_CYCLES * 10,
+        # a bound only, since the run stops at done: a step takes fewer cycles at a shorter period
+        "stop_ns": START_NS + 20 + 11 * STEP_CYCLES * PERIOD_NS,
     }
     text = string.Template((ROOT / "benches" / "trim_search.sp").read_text()).substitute(fields)
     deck = folder / "search.sp"
@@ -133,10 +139,10 @@ def search_deck(folder, monitor, start_state, guard=GUARD, rsource=5, cdecouple=
     return deck
 
 
-def start_search(folder, monitor, start_state, guard=GUARD):
+def start_search(folder, monitor, start_state, guard=GUARD, period_ns=PERIOD_NS, pad_code=None):
     folder.mkdir(parents=True, exist_ok=True)
     build_controller(folder)
-    deck = search_deck(folder, monitor, start_state, guard)
+    deck = search_deck(folder, monitor, start_state, guard, period_ns=period_ns, pad_code=pad_code)
     log = open(folder / "search.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                env=spice_environment(folder))
@@ -161,12 +167,12 @@ def child_cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def run_searches(folder, monitor, guard=GUARD, states=(0, 1)):
+def run_searches(folder, monitor, guard=GUARD, states=(0, 1), period_ns=PERIOD_NS, pad_code=None):
     """A search from each named start state of the gauge latches, as ngspice runs side by side."""
     started = {}
     try:
         for state in states:
-            started[state] = start_search(folder / f"search{state}", monitor, state, guard)
+            started[state] = start_search(folder / f"search{state}", monitor, state, guard, period_ns, pad_code)
         searches = [finish_search(folder / f"search{state}", *started[state], monitor) for state in states]
     finally:
         for process, log in started.values():

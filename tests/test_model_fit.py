@@ -37,6 +37,16 @@ def test_fit_shares_threshold_and_keeps_each_scale():
     assert (vt, alpha) == pytest.approx((0.35, 1.3), abs=0.02)
 
 
+def test_fit_shared_piece_on_one_point_takes_the_group_shape():
+    ks, vt, alpha = model_fit.fit_group([points(0.023, 0.4, 1.4), points(0.05, 0.4, 1.4, [0.9])])
+    assert (vt, alpha) == pytest.approx((0.4, 1.4), abs=0.02)
+    assert ks[1] == pytest.approx(0.05, rel=0.01)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_group([points(0.05, 0.4, 1.4, [0.9])])
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_group([points(0.023, 0.4, 1.4), []])
+
+
 def test_fit_pieces_groups_and_singles():
     data = {"wordline": points(0.3, 0.35, 1.3, SUPPLIES[:3]), "sense": points(0.5, 0.35, 1.3, SUPPLIES[:3]),
             "stage": points(0.02, 0.45, 1.8, SUPPLIES[1:])}

@@ -129,9 +129,11 @@ VDD = 1.0
 
 
 def monitor_waves(arrival=6.0, unit=0.5, stage=0.05, capture=0.3, count=11, taps=16, first_arrival=7.0,
-                  first_reset=10.6):
+                  first_reset=10.6, latch_even=0.08, latch_odd=0.06, rest=0.03):
     """Launches at 2 and 22 ns, captures at 12 and 32 ns; delays in ns after each launch. The reset edge of the
-    first cycle leaves the padding segment first_reset ns after the first launch."""
+    first cycle leaves the padding segment first_reset ns after the first launch. The latches are open from 5 ns
+    after a launch to the capture, and X follows its tap by latch_even or latch_odd ns while open. X goes back to
+    rest rest ns after the latches open."""
     end = 35.5 * NS
     clock = [(0.0, 0.0)]
     for rise in (2, 12, 22, 32):
@@ -142,6 +144,7 @@ def monitor_waves(arrival=6.0, unit=0.5, stage=0.05, capture=0.3, count=11, taps
     leave = [(0.0, VDD)]
     open_line = [(0.0, 0.0)]
     tap_lines = {tap: [(0.0, VDD * (tap % 2 == 0))] for tap in range(16)}
+    stored_lines = {tap: [(0.0, VDD * (tap % 2 == 1))] for tap in range(16)}
     for launch, delay in ((2.0, first_arrival), (22.0, arrival)):
         arrivals += [((launch + delay) * NS, VDD), ((launch + delay + 3) * NS, 0.0)]
         enter += [((launch + 1.0) * NS, 0.0), ((launch + 10.5) * NS, VDD)]
@@ -150,6 +153,12 @@ def monitor_waves(arrival=6.0, unit=0.5, stage=0.05, capture=0.3, count=11, taps
         for tap in range(taps):
             when = launch + delay + (tap + 1) * stage
             tap_lines[tap] += [(when * NS, VDD * (tap % 2 == 1))]
+            # the previous capture left X passed; an open latch whose tap is back at rest follows it
+            if launch > 20 and when > launch + 5:
+                stored_lines[tap] += [((launch + 5 + rest) * NS, VDD * (tap % 2 == 1))]
+            stored = max(when, launch + 5 + rest) + (latch_odd if tap % 2 else latch_even)
+            if stored < launch + 10 + capture:
+                stored_lines[tap] += [(stored * NS, VDD * (tap % 2 == 0))]
             if launch < 20:
                 tap_lines[tap] += [((launch + 12 + 0.01 * tap) * NS, VDD * (tap % 2 == 0))]
     columns["v(xmonitor0.arrival)"] = steps(arrivals, end)
@@ -158,6 +167,7 @@ def monitor_waves(arrival=6.0, unit=0.5, stage=0.05, capture=0.3, count=11, taps
     columns["v(xmonitor0.open)"] = steps(open_line, end)
     for tap in range(16):
         columns[f"v(xmonitor0.tap{tap})"] = steps(tap_lines[tap], end)
+        columns[f"v(xmonitor0.xlatch{tap}.x)"] = steps(stored_lines[tap], end)
         columns[f"v(g{tap}_0)"] = [(0.0, VDD * (tap < count)), (end, VDD * (tap < count))]
     return table(columns, end)
 
@@ -168,7 +178,40 @@ def test_monitor_delays_known_answer():
     assert delays.pad_unit_ns == pytest.approx(0.5, abs=0.005)
     assert delays.stage_ns == pytest.approx(0.05, abs=0.001)
     assert delays.capture_ns == pytest.approx(0.3, abs=0.01)
+    assert delays.latch_ns == pytest.approx(0.07, abs=0.002)
     assert delays.gauge_count == 11
+
+
+def test_monitor_latch_delay_is_the_mean_of_even_and_odd_in_either_order():
+    slower_even = model_measure.monitor_delays(monitor_waves(latch_even=0.1, latch_odd=0.04), 0, VDD, 17 * NS, 7,
+                                               PERIOD)
+    slower_odd = model_measure.monitor_delays(monitor_waves(latch_even=0.04, latch_odd=0.1), 0, VDD, 17 * NS, 7,
+                                              PERIOD)
+    assert slower_even.latch_ns == pytest.approx(0.07, abs=0.002)
+    assert slower_odd.latch_ns == pytest.approx(0.07, abs=0.002)
+
+
+def test_monitor_latch_delay_only_from_taps_that_switch_while_open():
+    # the edge leaves the gauge before the latches open, so X moves with OPEN and gives no latch delay
+    early = model_measure.monitor_delays(monitor_waves(arrival=3.5, unit=0.3), 0, VDD, 17 * NS, 7, PERIOD)
+    assert early.latch_ns is None
+    # half the taps switch before the latches open; the others still give the delay
+    straddling = model_measure.monitor_delays(monitor_waves(arrival=4.6), 0, VDD, 17 * NS, 7, PERIOD)
+    assert straddling.latch_ns == pytest.approx(0.07, abs=0.002)
+
+
+def test_monitor_latch_delay_leaves_out_taps_that_beat_the_latch_back_to_rest():
+    # taps 0 to 5 switch before X is back at rest 0.4 ns after the latches open, which would read long
+    delays = model_measure.monitor_delays(monitor_waves(arrival=5.1, rest=0.4), 0, VDD, 17 * NS, 7, PERIOD)
+    assert delays.latch_ns == pytest.approx(0.07, abs=0.002)
+
+
+def test_monitor_latch_delay_needs_the_storage_nodes():
+    waves = monitor_waves()
+    names = [name for name in waves.names if name != "v(xmonitor0.xlatch3.x)"]
+    with pytest.raises(WaveformError):
+        model_measure.monitor_delays(Waveforms(names, {n: waves.columns[n] for n in names}), 0, VDD, 17 * NS, 7,
+                                     PERIOD)
 
 
 def test_monitor_delays_measure_the_launch_asked_for():

@@ -70,6 +70,20 @@ def test_padding_moves_the_gauge(program):
     assert results[0.9][1] == 16
 
 
+def test_latch_delay_takes_stages_off_the_capture(tmp_path):
+    # a latch delay of one 58.5 ps stage at 0.9 V leaves 1 of the 2 stages
+    params = (EXAMPLE / "model_params.svh").read_text()
+    assert "localparam real LATCH_K_NS = 0.0;" in params
+    (tmp_path / "model_params.svh").write_text(params.replace("LATCH_K_NS = 0.0;", "LATCH_K_NS = 0.023;"))
+    target = tmp_path / "model_latch.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(target), *SOURCES],
+                   check=True, capture_output=True, text=True)
+    code, output = run(target, "+vdd=1.2", "+pad=7", "+access0=0.9")
+    assert code == 0
+    _, results = model_fit.read_model_run(output, [0.9])
+    assert results[0.9][1] == 1
+
+
 def test_march_without_supply_fails(program):
     code, output = run(program)
     assert code != 0 and "no +vdd" in output

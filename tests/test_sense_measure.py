@@ -102,8 +102,10 @@ def test_decision_both_ways():
 
 
 def test_decision_unresolved_raises():
-    with pytest.raises(sense_measure.MeasurementError):
+    with pytest.raises(sense_measure.Unresolved):
         sense_measure.decision(0.7, 0.5, 1.2, 1.2)
+    with pytest.raises(sense_measure.Unresolved):
+        sense_measure.decision(0.0, -0.015, 0.9, 0.9)
 
 
 def test_decision_latch_disagreeing_raises():
@@ -152,6 +154,37 @@ def test_threshold_falling_decision_raises(threshold):
         sense_measure.threshold(lambda x: x < threshold, -60.0, 60.0, 14)
 
 
+def undecided_near(threshold, band):
+    return lambda value: None if abs(value - threshold) < band else value > threshold
+
+
+def test_threshold_undecided_inside_settle_ends_search():
+    assert sense_measure.threshold(undecided_near(3.3, 0.1), -60.0, 60.0, 14, settle=1.0) == 3.28125
+
+
+def test_threshold_undecided_outside_settle_raises():
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.threshold(undecided_near(3.3, 0.1), -60.0, 60.0, 14, settle=0.5)
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.threshold(undecided_near(3.3, 0.1), -60.0, 60.0, 14)
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.threshold(lambda value: None, -60.0, 60.0, 14, settle=1.0)
+
+
+def test_threshold_undecided_before_calls_both_ways_raises():
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.threshold(undecided_near(59.99, 0.5), -60.0, 60.0, 14, settle=1.0)
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.threshold(undecided_near(-59.99, 0.5), -60.0, 60.0, 14, settle=1.0)
+
+
+def test_threshold_undecided_at_end_raises():
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.threshold(lambda value: None if value == 60.0 else False, -60.0, 60.0, 14, settle=1.0)
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.threshold(lambda value: None if value == -60.0 else True, -60.0, 60.0, 14, settle=1.0)
+
+
 def test_threshold_bad_range_raises():
     with pytest.raises(ValueError):
         sense_measure.threshold(lambda x: x > 0, 60.0, -60.0, 10)
@@ -189,6 +222,25 @@ def test_offset_early_sample_falls_back_near_offset():
 def test_offset_unresolved_at_last_sample_raises():
     with pytest.raises(sense_measure.MeasurementError):
         sense_measure.offset_mv(FakeSession(12.0, slow_mv=1.0, resolved_ns=5.0), 1.2, 4.0, 2.5)
+
+
+def test_offset_undecided_at_last_sample_near_offset_ends_search():
+    session = FakeSession(14.9, slow_mv=0.2, resolved_ns=5.0)
+    found = sense_measure.offset_mv(session, 0.9, 4.0, 2.5)
+    assert found == pytest.approx(14.9, abs=0.1)
+    assert session.stops[-2:] == [2.6, 4.1]
+
+
+def test_offset_latch_disagreeing_near_offset_raises():
+    class Disagreeing(FakeSession):
+        def run(self, line):
+            output = super().run(line)
+            if line.startswith("tran") and abs(self.dv_mv - self.offset_mv) < 0.2:
+                self.pending = [self.vdd, 0.0, 0.0]
+            return output
+
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.offset_mv(Disagreeing(14.9), 0.9, 4.0, 2.5)
 
 
 def test_offset_early_sample_after_last_raises():

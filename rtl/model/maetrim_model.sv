@@ -1,7 +1,7 @@
 // Real-number model of the MAETRIM macro: the array as storage, read access and gauge code against supply.
 // maetrim_model has the macro's pins (clk, ce, we, a[3:0], d[15:0], q[15:0], sleep, trim, pad[3:0],
 // gauge[15:0]) and a real input vdd in volts. Every delay follows t = K * v / (v - VT) ** ALPHA in ns, with
-// K_NS, VT and ALPHA for each of the pieces WORDLINE, SENSE, OUTPUT, SYNTH, PAD_UNIT, STAGE and CAPTURE, plus
+// K_NS, VT and ALPHA for each of the pieces WORDLINE, SENSE, OUTPUT, SYNTH, PAD_UNIT, STAGE, CAPTURE and LATCH, plus
 // the string CORNER, all read as localparams from model_params.svh (give its folder to iverilog with -I).
 // benches/model.py fits and writes that file at each corner, and tests/cases/model_example has one for tests.
 
@@ -29,7 +29,8 @@ endpackage
 
 // Delay monitor: the synthesized edge and its padding run into a 16-stage gauge. While trim is 1 the gated
 // clock launches on one rising edge and captures on the next, and the latches are transparent from the
-// falling edge of a launch cycle to the capture. GAUGE bit k is 1 when stage k had passed at the capture.
+// falling edge of a launch cycle to the capture. GAUGE bit k is 1 when stage k had passed a latch input delay
+// (LATCH) before the latches closed, a capture delay (CAPTURE) after the edge.
 module maetrim_monitor_model (
     input  real         vdd,
     input  logic        clk,
@@ -56,6 +57,7 @@ module maetrim_monitor_model (
     real launch_ns;
     real arrival_ns;
     real stage_ns;
+    real latch_ns;
 
     wire clear = !trim || reset;
     wire clock = clk && trim;
@@ -89,10 +91,11 @@ module maetrim_monitor_model (
             arrival_ns = delay_ns(SYNTH_K_NS, SYNTH_VT, SYNTH_ALPHA, vdd)
                          + pad * delay_ns(PAD_UNIT_K_NS, PAD_UNIT_VT, PAD_UNIT_ALPHA, vdd);
             stage_ns = delay_ns(STAGE_K_NS, STAGE_VT, STAGE_ALPHA, vdd);
+            latch_ns = delay_ns(LATCH_K_NS, LATCH_VT, LATCH_ALPHA, vdd);
         end else begin
             phase <= 1'b0;
             open <= 1'b0;
-            held <= thermometer(passed($realtime + delay_ns(CAPTURE_K_NS, CAPTURE_VT, CAPTURE_ALPHA, vdd)));
+            held <= thermometer(passed($realtime + delay_ns(CAPTURE_K_NS, CAPTURE_VT, CAPTURE_ALPHA, vdd) - latch_ns));
         end
     end
 
@@ -100,11 +103,11 @@ module maetrim_monitor_model (
     always @(negedge clk) begin
         if (phase && !clear) begin
             window = window + 1;
-            open_count = passed($realtime);
+            open_count = passed($realtime - latch_ns);
             open <= 1'b1;
             for (int count = open_count + 1; count <= 16; count++)
-                if (arrival_ns < NEVER_NS)
-                    pass <= #(launch_ns + arrival_ns + count * stage_ns - $realtime) '{window, 5'(count)};
+                if (arrival_ns < NEVER_NS && latch_ns < NEVER_NS)
+                    pass <= #(launch_ns + arrival_ns + count * stage_ns + latch_ns - $realtime) '{window, 5'(count)};
         end
     end
 

@@ -21,3 +21,7 @@ localparam real STAGE_ALPHA = 1.3;
 localparam real CAPTURE_K_NS = 0.05;
 localparam real CAPTURE_VT = 0.45;
 localparam real CAPTURE_ALPHA = 1.3;
+// no latch input delay, so the readings above stay as worked out by hand
+localparam real LATCH_K_NS = 0.0;
+localparam real LATCH_VT = 0.45;
+localparam real LATCH_ALPHA = 1.3;

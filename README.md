@@ -140,12 +140,14 @@ make check    # builds everything, runs the tests and signoff run on each config
 
 `.ci/run` runs these two commands on a fresh clone. A single bench at one
 corner is run while designing with
-`signoff sim signoff/maetrim.toml pattern --corner tt`. Two longer targets
+`signoff sim signoff/maetrim.toml pattern --corner tt`. Three longer targets
 stay outside CI. `make lowest` runs the lowest-supply sweep for the stretch
 row trim_near_lowest at every corner (about 30 to 45 CPU-minutes a corner),
-and `make crossings` runs each block's shortest bench at slow, cold and
+`make crossings` runs each block's shortest bench at slow, cold and
 0.90 V, at fast, hot and 0.90 V, and with the passives of the other side
-(about 110 CPU-minutes; doc/crossings.rst). `make layout-png` renders
+(about 110 CPU-minutes; doc/crossings.rst), and `make trim-temperature` runs
+the monitor-only trim search at every corner at -20, 27 and 85 C (about 140
+CPU-minutes; doc/trim_temperature.rst). `make layout-png` renders
 doc/core_layout.png from the drawn core. `make flow`
 takes the trim controller through the stock OpenROAD flow alone (the flow
 bench of CI does the same), `make flow-png` draws doc/controller_routed.png
@@ -165,8 +167,8 @@ the datasheet from the folders of the last whole signoff run.
 | scripts/ | stimulus generation and the measurements on bench output |
 | tests/ | pytest tests of the measurement code, the model and the controller; the controller's self-checking bench and reset test; planted faults |
 | signoff/ | the macro's configuration, the core's, the locked limits and the pending list |
-| sweeps/ | the configurations of `make lowest` and `make crossings` |
-| doc/ | datasheet, design review, design failures, runs outside CI, crossings |
+| sweeps/ | the configurations of `make lowest`, `make crossings` and `make trim-temperature` |
+| doc/ | datasheet, design review, design failures, runs outside CI, crossings, trim temperature |
 
 ## Notes
 
@@ -190,12 +192,18 @@ the datasheet from the folders of the last whole signoff run.
   that the architecture aimed for: a minimum lv access device slews the bitline
   at 1.6 to 2.6 V/ns, and the trip, enable and word line take 100 to 150 ps
   after RBL crosses half the supply. The sense amplifier is sized for that
-  split, which keeps the read energy at 2.4 pJ. Its input offset, found by
-  bisection with both bitlines held at the supply through 2 kohm, has a sigma
-  of 20 to 31 mV over the 20 samples of the sense row at each corner's own
-  supply (20.2 mV at ss, 30.6 mV at ff), and 20 to 26 mV at 0.90 V. Floating
-  bitlines of 17.5 fF, split before SAE, read about a quarter higher at ff,
-  and the sense bench does not model that yet (signoff/pending).
+  split, which keeps the read energy at 2.4 pJ. Its input offset is found by
+  bisection on floating bitlines, as a read uses them: both are precharged
+  and released, one is pulled down by the test split, and SAE rises with
+  about 20 fF on each line, so that the amplifier's kickback moves them. Over
+  the 20 samples of the sense row the offset sigma is 31.9 mV at tt and
+  41.4 mV at ff, and 26.1 mV and 33.0 mV at 0.90 V, which gives offset sigma
+  over split of 0.102 and 0.121 (0.115 and 0.145 at 0.90 V), from
+  `signoff sim` runs of the sense bench at tt and ff. With the bitlines held
+  at the supply the offset read 1.32 to 1.53 times lower on each ff sample.
+  ss, sf and fs have only been run on held bitlines (20.2 to 28.7 mV, offset
+  sigma over split 0.080 to 0.086). See doc/failures.rst (Offset measured on
+  held bitlines).
 - The sleep current is read with the clock stopped and A, D, WE and TRIM at 1,
   once VDDP has collapsed below 0.1 V and VDDA has settled within 20 mV of
   VRET. Every pin enters the powered-off periphery through a gate.

@@ -202,8 +202,10 @@ corner, so a die at tt, ff, sf or fs ends at the floor, and a gauge stuck
 full would do the same. The lock bench therefore runs one search at each
 corner with PAD 0 and a shorter clock, chosen so that the macro's access
 fits the period at one code and misses it at the next code down. Each search
-must end on that code. The access times are the model bench's fits, and the
-codes come from LOCK_RUN.
+must end on that code. The access times are the model's, fitted by
+``signoff sim`` runs of the model bench on fef7f45 at each corner, and the
+codes come from the clean-clone CI run of 3e5b2e1, where each search ended on
+its code (6 to 7 CPU-minutes a search).
 
 .. list-table:: Lock searches with PAD 0
    :header-rows: 1
@@ -253,9 +255,8 @@ for 100 MHz is still the one that makes ss lock at 1.02 V.
 Figures
 -------
 
-The figures come from the clean-clone CI run of 34f3af7 (``signoff run`` of
-signoff/maetrim.toml), except where a row says otherwise. Each says where it
-comes from:
+The figures come from the clean-clone CI run of 3e5b2e1 (``signoff run`` of
+signoff/maetrim.toml). Each says where it comes from:
 
 - extracted: the whole macro with the core from its extracted layout
   (capacitance only) and the periphery from the schematic with estimated wire
@@ -281,71 +282,78 @@ comes from:
      - 0
      - 0
      - 0
-     - 0 (1)
+     - 0
    * - Retention errors after sleep (extracted)
      - 0
      - 0
      - 0
      - 0
      - 0
-     - 0 (1)
+     - 0
    * - Sleep current, inputs at 1 (extracted)
-     - 2 uA at ff
+     - 2 uA
      - 0.099 uA
      - 0.035 uA
      - 1.09 uA
      - 0.061 uA
-     - 0.373 uA (1)
+     - 0.373 uA
    * - Wake to first correct read (extracted)
-     - 50 ns at ss
+     - 50 ns
      - 38.9 ns
      - 40.0 ns
      - 38.4 ns
-     - 39.3 ns
-     - 38.7 ns (1)
+     - 39.4 ns
+     - 38.7 ns
    * - Clock to Q (extracted)
      - 5 ns at ss
-     - 1.74 ns
-     - 2.79 ns (2.81 ns at 85 C)
-     - 1.24 ns
-     - 2.18 ns
-     - 1.52 ns
+     - 1.75 ns
+     - 2.81 ns (2.83 ns at 85 C)
+     - 1.25 ns
+     - 2.19 ns
+     - 1.53 ns
    * - Bitline split at sense enable (extracted)
      - 500 mV
-     - 319 mV
-     - 293 mV
-     - 330 mV
-     - 285 mV
-     - 336 mV
-   * - Sense offset sigma over split, 20 samples (schematic)
-     - 0.1666
-     - 0.102 (2)
-     - 0.080 (3)
-     - 0.121 (2)
-     - 0.082 (3)
-     - 0.086 (3)
+     - 323 mV
+     - 291 mV
+     - 333 mV
+     - 284 mV
+     - 344 mV
+   * - WEN ahead of the selected word line (extracted)
+     - 0 ps
+     - 372 ps
+     - 581 ps
+     - 269 ps
+     - 427 ps
+     - 344 ps
    * - Sense offset sigma, floating bitlines, 20 samples (schematic)
      -
-     - 31.9 mV (2)
-     -
-     - 41.4 mV (2)
-     -
-     -
-   * - Sense offset sigma, bitlines held at the supply, 20 samples (schematic, offset deck on the row's seeds)
-     -
-     - 24.8 mV
-     - 20.2 mV
-     - 30.6 mV
-     - 21.5 mV
-     - 28.7 mV
-   * - Sense offset sigma over split at the trimmed supply, 20 samples (schematic, signoff sim)
+     - 31.9 mV
+     - 24.7 mV
+     - 41.4 mV
+     - 26.5 mV
+     - 38.6 mV
+   * - Sense offset sigma over split, 20 samples (schematic)
      - 0.1666
-     - 0.115 (0.90 V) (2)
-     - 0.075 (1.02 V) (3)
-     - 0.145 (0.90 V) (2)
-     - 0.086 (0.90 V) (3)
-     - 0.112 (0.90 V) (3)
-   * - Trimmed supply (search on the schematic monitor with the controller RTL)
+     - 0.102
+     - 0.088
+     - 0.121
+     - 0.094
+     - 0.113
+   * - Sense offset sigma at 0.90 V, 20 samples (schematic)
+     -
+     - 26.1 mV
+     - not run
+     - 33.0 mV
+     - 23.0 mV
+     - 30.3 mV
+   * - Sense offset sigma over split at 0.90 V, 20 samples (schematic)
+     - 0.1666
+     - 0.115
+     - not run (trims to 1.02 V)
+     - 0.145
+     - 0.101
+     - 0.138
+   * - Trimmed supply, PAD 7 at 100 MHz (search on the schematic monitor with the controller RTL)
      -
      - 0.90 V
      - 1.02 V
@@ -362,62 +370,64 @@ comes from:
    * - Step of the synthesized edge over the gauge span near the lock (schematic)
      - 1.2
      - 1.40
-     - 1.59
-     - 1.06
+     - 1.58
+     - 1.05
      - 1.49
      - 1.32
+   * - Lock search with PAD 0: clock period and lock (schematic monitor)
+     -
+     - 3.0 ns, 0.97 V
+     - 3.5 ns, 1.02 V
+     - 2.2 ns, 0.97 V
+     - 3.3 ns, 0.97 V
+     - 2.6 ns, 1.02 V
    * - Clock to Q at 0.90, 1.08 or 1.20, and 1.32 V (extracted)
      -
-     - 3.55, 1.74, 1.45 ns
-     - 5.22, 2.79, 1.69 ns
-     - 2.52, 1.73, 1.24 ns
-     - 3.73, 2.18, 1.40 ns
-     - 3.43, 2.22, 1.52 ns
+     - 3.58, 1.75, 1.46 ns
+     - 5.25, 2.81, 1.70 ns
+     - 2.54, 1.75, 1.25 ns
+     - 3.76, 2.19, 1.41 ns
+     - 3.46, 2.24, 1.53 ns
    * - Model access error, largest over those supplies (model)
      - 10%
-     - 0.14%
-     - 0.06%
-     - 0.06%
-     - 0.23%
-     - 0.43%
-
-(1) From ``signoff sim signoff/maetrim.toml pattern --corner fs`` on the tree
-after 34f3af7 with the idle cycle ahead of the monitor's cycles put back. In
-the CI run of 34f3af7 itself the fs pattern run stopped at 819.3 ns
-(doc/failures.rst).
-
-(2) From ``signoff sim signoff/maetrim.toml sense --corner tt`` and
-``--corner ff``, which run each corner's own supply and 0.90 V, and from
-``--corner tt --at vdd=0.9``, on the tree after fef7f45 with the offset deck
-on floating bitlines (doc/failures.rst, Offset measured on held bitlines).
-
-(3) With both bitlines held at the supply, before that change, and not
-rerun since.
+     - 0.03%
+     - 0.08%
+     - 0.30%
+     - 0.21%
+     - 0.44%
+   * - Model gauge count against the transistors' at 0.90 V (model)
+     - 1 stage
+     - 13, 13
+     - 0, 0
+     - 16, 16
+     - 10, 9
+     - 13, 13
 
 The sense offset is the sigma of the input offset over the sense row's 20
-fixed-seed samples, at each corner's own supply. The offset deck precharges
-both bitlines to the supply, releases them, pulls one down by the test split
-and then raises SAE, so that the amplifier's kickback moves the floating
-lines as in a read. Held at the supply through 2 kohm, as in the runs marked
-(3), the lines gave offsets 1.32 to 1.53 times lower on the 20 ff samples.
-The ratio rows at the trimmed supply marked (3) come from ``signoff sim
-signoff/maetrim.toml sense --corner X --at vdd=0.9 --samples 20`` (and at ss
-at 1.02 V) on the tree after e38e270; in CI the project row
-sense_margin_trimmed runs them at tt, ff, sf and fs.
+fixed-seed samples. The offset deck precharges both bitlines to the supply,
+releases them, pulls one down by the test split and then raises SAE, so that
+the amplifier's kickback moves the floating lines as in a read. Held at the
+supply through 2 kohm, as the deck first did, the lines gave offsets 1.32 to
+1.53 times lower on the 20 ff samples (doc/failures.rst, Offset measured on
+held bitlines). At 0.90 V the sense bench runs only at the four corners that
+trim there.
 
-Read energy is 2.40 pJ at tt (extracted, limit 3 pJ): timing 0.61, decoder
-0.09, bitline restore 0.14, sense amplifiers 0.54, latches 0.16, output
-drivers 0.54 and the rest 0.32 pJ. The trimmed supply at ss is code 6, the
-lowest code at which the gauge still reads 16 stages; every other corner
-reads at least the guard at the 0.90 V floor. The step ratio at ff misses its
-limit of 1.2 and is listed in signoff/pending. At ss and 0.90 V the access
-exceeds 5 ns, which is why the ss search stops at 1.02 V.
+Read energy is 2.44 pJ at tt (extracted, limit 3 pJ): timing 0.64, decoder
+0.09, array 0.01, bitline restore 0.14, write drivers 0.03, sense amplifiers
+0.55, latches 0.16, output drivers 0.54 and the rest 0.27 pJ. The trimmed
+supply at ss is code 6, the lowest code at which the gauge still reads 16
+stages; every other corner reads at least the guard at the 0.90 V floor. The
+step ratio at ff misses its limit of 1.2 and is listed in signoff/pending. At
+ss and 0.90 V the access exceeds 5 ns, which is why the ss search stops at
+1.02 V. The lock search, described under Trim procedure, ended on its
+characterized code at every corner. The model's gauge count is given as model
+and transistors.
 
 Access and gauge against supply
 -------------------------------
 
 Both plots are drawn by ``make datasheet-plots`` (scripts/datasheet_plots.py)
-from the folders of the CI run of 34f3af7.
+from the folders of the CI run of 3e5b2e1.
 
 .. image:: access_vs_supply.png
 
@@ -448,7 +458,10 @@ gave no error at any corner. A gauge stage counts only where its tap
 switched a latch input delay before the latches closed. The model bench
 measures that delay from each tap to its latch's storage node, on the taps
 that switch while the latches are open, and fits it with the stage's
-threshold and exponent. GAUGE_COUNTS_PLACEHOLDER
+threshold and exponent. In the clean-clone CI run of 3e5b2e1 the model's
+gauge matched the transistors' at every monitor supply at tt, ss, ff and fs,
+and read 10 against 9 stages at sf, 0.90 V (project row model_gauge, at most
+one stage apart). Before the latch piece it read 15 against 13 at tt, 0.90 V.
 
 Trim controller
 ---------------

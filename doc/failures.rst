@@ -447,6 +447,14 @@ Tried and dropped on the sense bench:
   came within 0.96% and 0.19% on two ff samples. Dropped as too close to the
   bound for a fifth of the deck's time.
 
+The clean-clone CI run of 3e5b2e1 took 632 CPU-minutes and 93 minutes of
+wall time, with two additions: the lock bench (one search of 6 to 7
+CPU-minutes at each corner) and the offset deck on floating bitlines (about
+a third more CPU a search). The 50 MHz stretch run at ss stopped with
+"timestep too small" at 1.714 us and gave no figure. The ceiling of 400 CPU-minutes would take fewer whole-macro
+runs than the locked rows ask for, and is listed in signoff/pending
+(cpu_aim).
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 

@@ -43,36 +43,33 @@ gauge reads fewer stages than a guard count, then steps back up once.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 34f3af7 (the
+The figures below come from `.ci/run` on a clean clone of commit 3e5b2e1 (the
 whole `signoff run` of signoff/core.toml and signoff/maetrim.toml). The core is
 drawn and every macro bench simulates its extracted netlist (capacitance
-only); the periphery is on the schematic with estimated wire loads. That run
-ended in **SIGNOFF FAIL**: the fs pattern run stopped with "timestep too small"
-at 819.3 ns, because the shortened sequence let TRIM rise under the
-trapezoidal solver of the reads (doc/failures.rst, CI over its CPU aim, item
-3). The idle cycle ahead of the monitor's cycles is back, and the pattern
-bench at fs, rerun by hand on the fixed tree with `signoff sim`, gave the fs
-figures marked below. No whole CI run has been made on the fixed tree.
+only); the periphery is on the schematic with estimated wire loads. The core
+configuration ended in SIGNOFF PASS. The macro configuration ended in
+**SIGNOFF OPEN**: 34 of its 35 rows were met, and the one missed,
+trim_step_over_span, is on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: checkerboard and inverse at 100 MHz | 0 bits | 0 | tt | met |
-| function, extracted array | 0 bits | 0 | every corner | met; fs from the hand rerun |
-| retention at 0.7 V | 0 bits | 0 | every corner | met; fs from the hand rerun |
+| function, extracted array | 0 bits | 0 | every corner | met |
+| retention at 0.7 V | 0 bits | 0 | every corner | met |
 | sleep_leakage, inputs at 1 in sleep | 2 uA | 1.09 uA | ff, 85 C | met |
 | wake, sleep release to first correct read | 50 ns | 40.0 ns | ss, -20 C | met |
-| access, clock to data, extracted array | 5 ns | 2.81 ns | ss, 85 C (2.79 ns at -20 C) | met |
-| sense_margin, offset sigma over split | 0.1666 | about 0.091 | ff (20 samples a corner) | met |
+| access, clock to data, extracted array | 5 ns | 2.83 ns | ss, 85 C (2.81 ns at -20 C) | met |
+| sense_margin, offset sigma over split (floating bitlines) | 0.1666 | 0.121 | ff (20 samples a corner) | met |
 | trim_single_code | 1 | 1 | every corner | met |
 | trim_function at the trimmed supply | 0 bits | 0 | tt, ff, sf, fs at 0.90 V, ss at 1.02 V | met |
-| read_energy, extracted array | 3 pJ | 2.40 pJ | tt | met |
-| model_access, model against the extracted macro | 10% | 0.43% | fs (0.06 to 0.23% elsewhere) | met |
+| read_energy, extracted array | 3 pJ | 2.44 pJ | tt | met |
+| model_access, model against the extracted macro | 10% | 0.44% | fs (0.03 to 0.30% elsewhere) | met |
 | controller_bench, failures over 30 runs around the model | 0 | 0 | logic | met |
 | controller_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | met |
 | flow_routed, route violations | 0 | 0 | stock OpenROAD flow | met |
 | flow_setup, worst setup slack, 5% derate | 0 ns | 0.51 ns | slow corner | met |
 | flow_hold, worst hold slack, 5% derate | 0 ns | 0.13 ns | fast corner | met |
-| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: the run did not finish within the 45-minute bound; on the tree before, it stopped with "timestep too small" at 463.5 ns |
+| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: the run stopped with "timestep too small" at node vddboard at 1.714 us, in the monitor's cycles at the end of the sequence; a `signoff sim` run of fbb6536 by hand had gone through with 0 errors |
 | trim_near_lowest (stretch) | 50 mV | | | not measured in CI; `make lowest` has not been run since 219bf23, which gave 100 mV |
 
 The project adds rows of its own:
@@ -80,45 +77,57 @@ The project adds rows of its own:
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | vddp_collapsed, VDDP before wake | 100 mV | 0.78 mV | ff | met |
-| vdda_on_vret, VDDA against VRET before wake | 20 mV | 0.96 mV | ff | met |
+| vdda_on_vret, VDDA against VRET before wake | 20 mV | 0.95 mV | ff | met |
 | gauge_at_pins | 0 | 0 (16 stages) | every corner | met |
 | wake_release_edges over the SLEEP phase sweep | 3 | 3 | 0.90 and 1.32 V | met |
 | wake_access_margin before the fourth edge | 2 ns | 8.74 ns | ss, 0.90 V | met |
 | wake_vddp_ready at the release | 95% | 99.99% | every corner | met |
-| bitline_split, largest split at SAE | 500 mV | 336 mV | fs | met |
+| bitline_split, largest split at SAE | 500 mV | 344 mV | fs | met |
+| write_wen_lead, WEN ahead of the word line | 0 ps | 269 ps | ff | met |
+| write_wen_release, WEN after the word line falls | 0 ps | 70 ps | ff | met |
+| sense_margin_trimmed, at 0.90 V | 0.1666 | 0.145 | ff (tt, ff, sf, fs) | met |
 | monitor_gauge_full, monitor_gauge_bubbles | 16, 0 | 16, 0 | every corner | met |
-| trim_step_over_span | 1.2 | 1.06 | ff | missed, in signoff/pending |
+| trim_step_over_span | 1.2 | 1.054 | ff | missed, in signoff/pending |
 | trim_count_monotonic | 0 | 0 | every corner | met |
 | trim_locks_above_floor | 1 | 1 (code 6, 1.02 V) | ss | met |
+| trim_lock_predicted, search at the lock period against its code | 0 codes | 0 | every corner | met |
+| trim_lock_above_floor | 1 | 1 (0.97 or 1.02 V) | every corner | met |
+| model_gauge, model's gauge against the transistors' | 1 stage | 1 | sf, 0.90 V (0 elsewhere) | met |
 | flow_electrical, pins over a slew, capacitance or fanout limit | 0 | 0 | both flow corners | met |
-| core read_split (signoff/core.toml) | 50 mV | 144 mV | ss | met; DRC clean, LVS matched, SIGNOFF PASS |
+| core read_split and read_split_floor at 0.90 V (signoff/core.toml) | 50 mV | 144 mV, 113 mV | ss | met; DRC clean, LVS matched, SIGNOFF PASS |
 
 The planted faults were all caught in that run: fault_layout (a replica cut
 one cell late) by LVS of the core, fault_circuit (a gauge latch wired to VSS)
 by monitor_gauge_bubbles, fault_circuit_model (a padding unit's foot device
 drawn 1.3 um long) by monitor_gauge_full, and fault_logic (the controller
 judging the first capture after the supply moved) by controller_bench.
-The faults took 515 s after the benches.
+The macro's faults took 416 s after the benches.
+
+The lock bench searches once at each corner with PAD 0 and a clock period at
+which the macro's read path fails between two codes above the floor (tt
+3.0 ns, ss 3.5 ns, ff 2.2 ns, sf 3.3 ns, fs 2.6 ns). Every search ended on its
+characterized code, 0.97 V at tt, ff and sf and 1.02 V at ss and fs, in 6 to
+7 CPU-minutes. The sense offset sigma on floating bitlines was 31.9, 24.7,
+41.4, 26.5 and 38.6 mV at tt, ss, ff, sf and fs, and 26.1, 33.0, 23.0 and
+30.3 mV at tt, ff, sf and fs at 0.90 V.
 
 The drawn core is 43.3 by 54.4 um (2,357 um2), with 979 fF of wire
 capacitance in all. Extraction gives each bitline about 17.5 fF. The read
-split at SAE is 280 to 340 mV over the corners and the lowest bitline of a
-read 0.68 V at ss. Read energy by block at tt: timing 0.61, decoder 0.09,
-array 0.01, bitline restore 0.14, write drivers 0.03, sense amplifiers 0.54,
-latches 0.16, output drivers 0.54, and the rest 0.27 pJ. The datasheet
-(doc/datasheet.rst) gives every figure at each corner.
+split at SAE is 284 to 344 mV over the corners. Read energy by block at tt:
+timing 0.64, decoder 0.09, array 0.01, bitline restore 0.14, write drivers
+0.03, sense amplifiers 0.55, latches 0.16, output drivers 0.54, and the rest
+0.27 pJ. The datasheet (doc/datasheet.rst) gives every figure at each corner.
 
-That `.ci/run` took 113 minutes (1:52:49) of wall time and 657 CPU-minutes (user and
-system, /usr/bin/time) on the 8-core 2.45 GHz EPYC host, against an aim of
-240 CPU-minutes and CI's limit of 120 minutes; the run before it, of
-b4e9114, took 105 minutes and 595 CPU-minutes. The pattern runs took about
-35 minutes each, the trim bench 22 to 23 minutes a corner, and the model
-bench about 10. The stretch run at ss, 0.90 V and 50 MHz is the last to start
-(about 59 minutes in), and the pattern bench's bound ended it after 45
-minutes; the faults follow it. That bound is now 42 minutes, to keep CI
-further inside its 120 minutes, against the 34 to 36 minutes that the pattern
-runs took there. Over the aim of 240 CPU-minutes and the ceiling of 400 is
-listed in signoff/pending (cpu_aim).
+That `.ci/run` took 93 minutes (1:32:57) of wall time and 632 CPU-minutes
+(user and system, /usr/bin/time) on the 8-core 2.45 GHz EPYC host, with the
+host otherwise idle, against an aim of 240 CPU-minutes, a ceiling of 400 and
+CI's limit of 120 minutes. The trim bench took about 20 CPU-minutes a corner
+for its two searches, the model bench about 9, and the lock bench about 7.
+The runs before it: e38e270, the CI of the last landing, passed in
+6,356 s; 34f3af7 took 113 minutes and 657 CPU-minutes; b4e9114 took 105
+minutes and 595 CPU-minutes. A run of fef7f45 was stopped after 23 minutes
+to free the host. Over the aim and the ceiling is listed in signoff/pending
+(cpu_aim).
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -196,14 +205,12 @@ the datasheet from the folders of the last whole signoff run.
   bisection on floating bitlines, as a read uses them: both are precharged
   and released, one is pulled down by the test split, and SAE rises with
   about 20 fF on each line, so that the amplifier's kickback moves them. Over
-  the 20 samples of the sense row the offset sigma is 31.9 mV at tt and
-  41.4 mV at ff, and 26.1 mV and 33.0 mV at 0.90 V, which gives offset sigma
-  over split of 0.102 and 0.121 (0.115 and 0.145 at 0.90 V), from
-  `signoff sim` runs of the sense bench at tt and ff. With the bitlines held
-  at the supply the offset read 1.32 to 1.53 times lower on each ff sample.
-  ss, sf and fs have only been run on held bitlines (20.2 to 28.7 mV, offset
-  sigma over split 0.080 to 0.086). See doc/failures.rst (Offset measured on
-  held bitlines).
+  the 20 samples of the sense row the offset sigma is 24.7 mV (ss) to 41.4 mV
+  (ff) at each corner's own supply and 23.0 to 33.0 mV at 0.90 V, which gives
+  offset sigma over split of 0.088 to 0.121, and 0.101 to 0.145 at 0.90 V (CI
+  run of 3e5b2e1). With the bitlines held at the supply through 2 kohm, as
+  the deck first did, the offset read 1.32 to 1.53 times lower on each ff
+  sample. See doc/failures.rst (Offset measured on held bitlines).
 - The sleep current is read with the clock stopped and A, D, WE and TRIM at 1,
   once VDDP has collapsed below 0.1 V and VDDA has settled within 20 mV of
   VRET. Every pin enters the powered-off periphery through a gate.

@@ -225,7 +225,8 @@ Their decks differ from that of ``tt_27_pad8`` only by one blank line and a
 comment, since the new period and padding arguments keep their defaults.
 The three ss runs at PAD 7 ran an earlier copy of benches/trim_temperature.py that
 printed the same figures in another order. The runs shared the 8-core
-2.45 GHz EPYC host with a whole CI run. CPU time is user and system of the
+2.45 GHz EPYC host with other simulations, and the first ones with a whole CI
+run. CPU time is user and system of the
 whole ``signoff sim`` command (/usr/bin/time), nearly all of it ngspice.
 
 .. list-table:: Runs

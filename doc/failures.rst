@@ -237,6 +237,13 @@ synthesized edge by at least 1.2 times the 16-stage span, at every corner.
    at the 0.90 V floor with no lock near, and divides by the larger of the two
    spans. The row stays in signoff/pending.
 
+The third attempt is not made yet. The padding carries most of the shift:
+``signoff sim signoff/maetrim.toml monitor_block --corner ff --at vdd=V`` at
+0.97 and 0.92 V on addbab5, with spice/pad.sp set by hand, gave a shift of
+0.772 ns over a span of 0.647 ns (1.19) with PAD 8 and 0.833 ns (1.29) with
+PAD 9, against 0.700 ns (1.08) with PAD 7. PAD 8 is also the code chosen for
+a trim at 27 C (doc/trim_temperature.rst).
+
 Latches without a reset at wake
 -------------------------------
 

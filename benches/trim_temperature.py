@@ -65,20 +65,17 @@ def main():
     pad_code = padding_code(os.environ)
 
     # spice/pad.sp comes after the corner header in the search deck, so its code would beat one from --at.
-    # The bench's own code goes in last.
+    # The search deck sets the bench's own code after it.
     monitor = trim_search.macro_monitor()
-    override = folder / "pad_code.sp"
-    override.write_text(f"* padding code of this run\n.param pad_code={pad_code}\n")
-    monitor.includes = [*monitor.includes, override]
 
     # the code that ngspice will see, from a trial deck with its project includes written out
     trial = folder / "deck_check"
     trial.mkdir(parents=True, exist_ok=True)
-    seen = last_param(trim_search.inline(trim_search.search_deck(trial, monitor, 0)), "pad_code")
+    seen = last_param(trim_search.inline(trim_search.search_deck(trial, monitor, 0, pad_code=pad_code)), "pad_code")
     if seen != pad_code:
         raise RuntimeError(f"the search deck would run with pad_code={seen:g}, not {pad_code}")
 
-    searches = trim_search.run_searches(folder, monitor, states=(0,))
+    searches = trim_search.run_searches(folder, monitor, states=(0,), pad_code=pad_code)
     status = report(searches[0], pad_code, trim_search.GUARD)
     print(f"search_cpu_minutes = {trim_search.child_cpu_minutes():.2f}")
     return status

@@ -47,10 +47,12 @@ with done and without fail exits non-zero and prints no code.
 The PAD code comes from ``--at pad_code=N``, or else from spice/pad.sp. The
 search deck includes spice/pad.sp after the corner header, so the header's
 ``.param pad_code`` would lose to the characterized code there. The bench
-therefore writes its own ``.param pad_code`` into a file that the deck
-includes last, and before the search it checks that the last
-``.param pad_code`` of the deck, with the project's includes written out, is
-the requested one.
+therefore has scripts/trim_search.py put its own ``.param pad_code`` right
+after the monitor's includes (the lock bench uses the same argument), and
+before the search it checks that the last ``.param pad_code`` of the deck,
+with the project's includes written out, is the requested one. The runs
+below wrote that line into an include file of their own, placed last, which
+gives the deck the same last ``.param pad_code``.
 
 ``sweeps/trim_temperature.toml`` includes signoff/maetrim.toml and lists only
 the monitor's cells, so the core is neither extracted nor simulated.

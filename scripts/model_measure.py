@@ -11,6 +11,8 @@ GAUGE_STAGES = 16
 FEWEST_TAPS = 4
 # the gauge latches count as open once OPEN is past this share of the supply
 OPEN_LEVEL = 0.9
+# a latch's storage node counts as back at rest within this share of the supply from its rail
+REST_LEVEL = 0.1
 
 
 @dataclasses.dataclass
@@ -151,13 +153,14 @@ def latch_delay(waves, prefix, vdd, taps, shut):
     """Mean tap-to-X delay of the even and the odd latches over (tap, crossing) pairs, or None without both.
 
     X is the inverted tap, so it rises on even taps and falls on odd ones. X still holds the last capture when
-    the latches open, so a tap that switches before X has settled back to rest would read short and is left out.
+    the latches open, so a tap that switches before X has settled back to rest would be timed from the wrong
+    start, and is left out.
     """
     delays = {0: [], 1: []}
     for tap, when in taps:
         node = f"v({prefix}.xlatch{tap}.x)"
         at_rest = waves.at(node, when)
-        if (at_rest > (1 - OPEN_LEVEL) * vdd) if tap % 2 == 0 else (at_rest < OPEN_LEVEL * vdd):
+        if (at_rest > REST_LEVEL * vdd) if tap % 2 == 0 else (at_rest < (1 - REST_LEVEL) * vdd):
             continue
         stored = waves.first_crossing(node, vdd / 2, when, shut, rising=tap % 2 == 0)
         if stored is not None:

@@ -70,11 +70,11 @@ signoff: all
 
 check: test signoff
 
-# The stretch sweep below the trimmed supply, too long for CI. Its results, failures too, go into the README.
+# The stretch rows, too long for CI: the sweep below the trimmed supply at every corner and the 50 MHz pattern at
+# 0.90 V, side by side. Their results, failures too, go into the README.
 lowest: all
 	@mkdir -p build; rm -f build/lowest.log
-	@status=0; for corner in tt ss ff sf fs; do \
-	  signoff sim sweeps/lowest.toml lowest --corner $$corner >> build/lowest.log 2>&1 || status=1; done; \
+	@status=0; signoff sim sweeps/lowest.toml lowest stretch --out build/lowest > build/lowest.log 2>&1 || status=1; \
 	cat build/lowest.log; exit $$status
 
 # Each block's shortest bench at the crossings of the ranges, outside CI, one run at a time. The figures,

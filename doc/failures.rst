@@ -462,6 +462,37 @@ a third more CPU a search). The 50 MHz stretch run at ss stopped with
 runs than the locked rows ask for, and is listed in signoff/pending
 (cpu_aim).
 
+A fourth round looked at the accesses of the whole-macro runs, with the same
+rule, on the access deck and on a short deck of 4 writes and 4 reads of the
+function sequence at 0.90 V (tt, ff) and 1.02 V (ss):
+
+11. The transient of the function, checkerboard, access and energy runs
+    stops at the rising edge of the idle cycle after the last access. That
+    cycle only sets the levels that the inputs move to half a period ahead of
+    it, and no figure reads past the edge. The access deck gave the same
+    figures to six digits at tt, ss and ff in 11,273 in place of 12,071
+    iterations at tt, and the energy deck at tt the same read_pj (2.43689)
+    and breakdown in 16,575 in place of 17,375. The pattern run keeps its
+    last cycle, which follows the monitor's.
+
+Tried and dropped in that round:
+
+- reltol 1e-3 in the short deck stopped with "timestep too small" at node
+  vddboard at tt: at 91.2 ns with ``xmu=0.4``, and at 86.1 ns both without
+  the board's 100 pF and with Sparse in place of KLU. The step had fallen to
+  1.25e-21 s, where vddboard only carries the whole macro's current, so the
+  node named is not the cause.
+- ``xmu=0.4`` (damped trapezoidal) at reltol 1e-4 saved 2% of the access
+  iterations and moved split_at_sae from 322.9 to 302.6 mV (6%). Below 0.5
+  the rule is first order, which the truncation estimate does not see.
+- The board without its 100 pF (0.5 ohm alone) held every access figure
+  within 0.1% but took as many iterations.
+- chgtol 1e-13 in the accesses halved their iterations and moved access_ns
+  from 1.7545 to 1.9184 ns.
+- reltol 5e-4 in the reads and writes of the short deck ran through at tt,
+  ff and ss with 0 errors and 13 to 18% fewer iterations, but moved
+  clock-to-Q by 1 to 6% against 3e-4.
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 

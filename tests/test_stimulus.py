@@ -141,3 +141,14 @@ def test_trim_rises_under_the_wake_solver():
                 when = k + 1 + stimulus.change_phase("TRIM")
                 solver = [s for cycles, s in switches if cycles <= when][-1]
                 assert solver == GEAR, (k, when, solver)
+
+
+def test_transient_stops_at_the_idle_edge_after_the_last_access():
+    for bench in ("function", "checkerboard", "access", "energy"):
+        seq = stimulus.SEQUENCES[bench]()
+        text = stimulus.include_text(bench)
+        assert f".param stop_cycles={len(seq)}" in text
+        assert f"solver_switch{len(stimulus.solver_switches(seq, bench))}=" not in text
+    # the pattern's last cycles are the monitor's, and its trailing idle stays
+    seq = stimulus.pattern_sequence()
+    assert f".param stop_cycles={len(seq) + 1}" in stimulus.include_text("pattern")

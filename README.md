@@ -150,8 +150,10 @@ make check    # builds everything, runs the tests and signoff run on each config
 `.ci/run` runs these two commands on a fresh clone. A single bench at one
 corner is run while designing with
 `signoff sim signoff/maetrim.toml pattern --corner tt`. Three longer targets
-stay outside CI. `make lowest` runs the lowest-supply sweep for the stretch
-row trim_near_lowest at every corner (about 30 to 45 CPU-minutes a corner),
+stay outside CI. `make lowest` measures both stretch rows
+(sweeps/lowest.toml): the lowest-supply sweep of trim_near_lowest at every
+corner (about 30 to 45 CPU-minutes a corner) and, beside it, the pattern at
+0.90 V and 50 MHz at ss for low_supply. CI prints both rows as not measured.
 `make crossings` runs each block's shortest bench at slow, cold and
 0.90 V, at fast, hot and 0.90 V, and with the passives of the other side
 (about 110 CPU-minutes; doc/crossings.rst), and `make trim-temperature` runs

@@ -493,6 +493,57 @@ Tried and dropped in that round:
   ff and ss with 0 errors and 13 to 18% fewer iterations, but moved
   clock-to-Q by 1 to 6% against 3e-4.
 
+A fifth round took the start of every whole-macro run, with the same rule.
+ngspice's rusage every 2 ns on the access deck at tt (before item 11) showed
+the ramp, the power-up sleep and the first wake at 5,710 of the run's 12,071
+Newton iterations. The ramp took about 500 of them. Each clock edge took
+about 300 in the power-up sleep at reltol 3e-5 and 350 to 470 in the idle
+cycles of the first wake, whether rising or falling, and the in-rush from
+SLEEP falling to the first wake edge about 1,900.
+
+12. The bench clock is stopped through the power-up sleep and starts again
+    for the first edge after SLEEP falls, as it does after the pattern's
+    sleep window. The flops are held in reset until SLEEP falls, so the
+    macro misses no edge it needs. Up to the first access the access deck
+    took 5,072 in place of 5,710 iterations at tt, 5,059 in place of 5,601
+    at ss and 4,697 in place of 5,316 at ff, and from there on the same
+    count as before. Every access figure moved by under 0.03% (access time
+    1.75445, 2.8138 and 1.25233 ns, unchanged). At sf the deck cut after
+    the first wake took 5,241 in place of 5,793 iterations and released the
+    reset at the same 40.852 ns, and at sf, 0.90 V at the same 41.463 ns in
+    5,061 in place of 5,645. The cut deck also ran through at fs. The energy
+    deck at tt gave the same eleven figures to six digits (2.43689 pJ a
+    read) in 479 fewer iterations. The pattern deck at ss gave 0 errors,
+    0 retention errors, 0.035 uA, a 40.05 ns wake and 16 stages at the
+    GAUGE pins, in 62,849 iterations.
+
+Tried and dropped in that round:
+
+- reltol 1e-4 for the ramp and power-up sleep, on the access deck cut after
+  the first wake at sf. It stopped with "timestep too small" at 18.454 ns
+  (node vddboard), as recorded above, also with the clock stopped
+  (18.659 ns) and with the board capacitor removed (18.454 ns again). With
+  1 nF in place of 100 pF it ran through, but the stop does not come from
+  the board. Saving every node showed ten of the sixteen dummy column
+  cells, those started with the charge on Q, still unsettled through the
+  power-up sleep (Q about 0.41 V and QB about 0.20 V at 15 ns, with VDDA at
+  0.56 V), and settling together at 18.45 ns. The cells started with the
+  charge on QB had settled by 15 ns. With a 0.5 V start charge on the dummy
+  column in place of 0.2 V the same deck ran through. One run does not
+  prove a cure, since the stop sits on the time grid, so the ramp keeps
+  3e-5.
+- A profile with a stop every 2 ns. It ran the sf deck at 1e-4 through,
+  only because the stops moved the time grid, so such profiles can cost a
+  deck but cannot clear it of a stall.
+- Trapezoidal integration from 42 ns, after the reset release, to the first
+  access at tt: 4,750 in place of 5,072 iterations up to the first access.
+- Gear at reltol 3e-4 for the first wake, with item 12 in place. Up to
+  the first access the access deck took 3,519 in place of 5,072
+  iterations at tt, 3,888 in place of 5,059 at ss and 3,451 in place of
+  4,697 at ff, and every access figure at ss and ff stayed within 0.08%.
+  At sf it stopped with "timestep too small" at 28.40 ns (node vddboard),
+  in the in-rush.
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 

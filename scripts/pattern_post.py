@@ -52,8 +52,13 @@ def sample_time(cycle_index, period):
     return stimulus.edge_time(cycle_index, period) + stimulus.SAMPLE_PHASE * period
 
 
+def stopped_sleep(seq):
+    """Clock-stopped sleep cycles after the first wake. The power-up sleep stops the clock as well."""
+    return [k for k, c in enumerate(seq) if k > stimulus.first_awake(seq) and c.sleep and not c.clock]
+
+
 def leakage_window(seq, period):
-    stopped = [k for k, c in enumerate(seq) if c.sleep and not c.clock]
+    stopped = stopped_sleep(seq)
     if len(stopped) < 2:
         raise ValueError("the sequence has no clock-stopped sleep window")
     return stimulus.edge_time(stopped[1], period), stimulus.edge_time(stopped[-1] + 1, period)
@@ -71,7 +76,7 @@ def settle_time(waves, expected, start, stop, vdd):
 
 def has_sleep(seq):
     """True where the sequence sleeps with the clock stopped, beyond its power-up wake."""
-    return any(c.sleep and not c.clock for c in seq)
+    return bool(stopped_sleep(seq))
 
 
 def measure(waves, seq):

@@ -45,6 +45,12 @@ def idle(count, **fields):
     return [Cycle(**fields) for _ in range(count)]
 
 
+def power_up():
+    """Supply ramp and power-up sleep. The bench clock stays stopped, since the flops sit in reset until SLEEP
+    falls and each idle edge cost about 300 Newton iterations at the ramp's reltol."""
+    return idle(2, sleep=1, clock=0)
+
+
 def wake_then():
     """SLEEP falls in the first cycle returned; idle until the first accepted edge."""
     return idle(WAKE_EDGES - 1)
@@ -60,7 +66,7 @@ def read_words(phase="read"):
 
 def pattern_sequence():
     """Checkerboard written and read, inverse written, then a sleep; the inverse is read back after the wake."""
-    seq = idle(2, sleep=1)
+    seq = power_up()
     seq += wake_then()
     seq += write_words() + read_words() + write_words(inverse=True)
     seq += idle(1)
@@ -81,19 +87,19 @@ def pattern_sequence():
 
 def function_sequence():
     """Checkerboard and inverse after a wake from power-up, for a supply that the trim search chose."""
-    seq = idle(2, sleep=1) + wake_then()
+    seq = power_up() + wake_then()
     seq += write_words() + read_words() + write_words(inverse=True) + read_words()
     return seq + idle(1)
 
 
 def checkerboard_sequence():
     """Checkerboard alone after a wake from power-up, for the search of the lowest passing supply."""
-    seq = idle(2, sleep=1) + wake_then()
+    seq = power_up() + wake_then()
     return seq + write_words() + read_words() + idle(1)
 
 
 def access_sequence():
-    seq = idle(2, sleep=1) + wake_then()
+    seq = power_up() + wake_then()
     seq += [Cycle(ce=1, we=1, address=15, data=MASK, phase="write"),
             Cycle(ce=1, we=1, address=0, data=0, phase="write")]
     for _ in range(2):
@@ -102,7 +108,7 @@ def access_sequence():
 
 
 def energy_sequence(reads=8):
-    seq = idle(2, sleep=1) + wake_then()
+    seq = power_up() + wake_then()
     seq += [Cycle(ce=1, we=1, address=5, data=0x0000, phase="write"),
             Cycle(ce=1, we=1, address=10, data=MASK, phase="write"),
             Cycle(ce=1, address=5, phase="warm"), Cycle(ce=1, address=10, phase="warm")]
@@ -222,6 +228,11 @@ def power_up_state(seed=POWER_UP_SEED, extracted=True):
     return lines
 
 
+def first_awake(seq):
+    """Index of the first cycle after the power-up sleep."""
+    return next(k for k, c in enumerate(seq) if not c.sleep)
+
+
 def tight_cycles(seq):
     """True for each cycle run with the wake solver: every cycle but the reads and writes."""
     return [not c.ce for c in seq]
@@ -234,8 +245,7 @@ def solver_switches(seq, bench):
         raise ValueError("a sequence starts with a sleep cycle, for the supply ramp")
     access = LOOSE_ACCESS_SOLVER if bench in LOOSE_BENCHES else ACCESS_SOLVER
     # The ramp's tolerance ends with the power-up sleep, 0.3 period before SLEEP falls.
-    awake = next(k for k, c in enumerate(seq) if not c.sleep)
-    switches = [(awake, WAKE_SOLVER)]
+    switches = [(first_awake(seq), WAKE_SOLVER)]
     for k in range(1, len(seq)):
         if tight[k] != tight[k - 1]:
             # cycle k starts at the rising edge k + 1

@@ -101,9 +101,18 @@ def test_sequence_that_starts_with_an_access_is_refused():
         stimulus.solver_switches(stimulus.read_words() + stimulus.pattern_sequence(), "pattern")
 
 
+def test_clock_is_stopped_through_the_power_up_sleep():
+    for bench, sequence in stimulus.SEQUENCES.items():
+        seq = sequence()
+        awake = stimulus.first_awake(seq)
+        clock = stimulus.signal_levels(seq, "CLKEN")
+        # the enable rises 0.25 period ahead of the first edge after SLEEP falls
+        assert not any(clock[:awake]) and clock[awake] == 1, bench
+
+
 def test_pattern_holds_the_pins_high_through_the_sleep_window():
     seq = stimulus.pattern_sequence()
-    window = [k for k, c in enumerate(seq) if c.sleep and not c.clock]
+    window = [k for k, c in enumerate(seq) if k > stimulus.first_awake(seq) and c.sleep and not c.clock]
     for name in ["WE", "TRIM", "A0", "A3", "D0", "D15"]:
         levels = stimulus.signal_levels(seq, name)
         assert all(levels[k] == 1 for k in window), name

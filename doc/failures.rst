@@ -544,6 +544,47 @@ Tried and dropped in that round:
   At sf it stopped with "timestep too small" at 28.40 ns (node vddboard),
   in the in-rush.
 
+A sixth round took runs out of CI where no binding or project row loses a
+corner, so that CI stays well inside its 120 minutes. A cost count of
+87407da from the configuration had found 227 runs a CI, with the faults
+rerun at five corners and ss at -20 C run twice.
+
+13. The 50 MHz pattern at 0.90 V (low_supply, stretch) runs beside the
+    lowest sweep in ``make lowest`` (sweeps/lowest.toml, bench stretch), and
+    CI prints both stretch rows as not measured. That run took about 40
+    CPU-minutes, started last among the benches, and gave no figure in the
+    CI runs of 34f3af7 and 3e5b2e1.
+14. fault_circuit and fault_circuit_model now fail the project rows
+    monitor_gauge_bubbles_ss and monitor_gauge_full_ss, copies of the
+    monitor rows at ss alone, so each fault reruns one monitor run in place
+    of five. The rows they copy keep their five corners, and ss is where the
+    long foot device is caught: by hand the planted copy read 0 stages at ss
+    and 16 at ff. About 20 CPU-minutes.
+15. The access project rows (bitline_split, write_wen_lead,
+    write_wen_release) run at ss on the two points of the locked access row,
+    -20 and 85 C, as rows of their own, so that ss at -20 C is one run in
+    place of two, which signoff kept apart because one names its
+    temperature and the other takes the corner's. ss at 85 C gains the
+    three project rows at no cost.
+16. The core's signoff run goes beside the macro's, which takes far longer,
+    in place of before it.
+
+Tried and dropped in that round:
+
+- The trim search's quiet stretch around the tester's acknowledge with the
+  step ceiling lifted (``set nostepsizelimit`` at a stop on the
+  acknowledge, back to 100 ps 1.5 periods after it falls). The measuring
+  cycles take 64% of a search's iterations and this stretch about 11%. At
+  tt and ss the search ended on the same codes with step_over_span within
+  0.64% and about 5% fewer iterations, but at ff it stopped with "timestep
+  too small" at 875 ns. With the ceiling lifted ngspice also raises its
+  smallest step, and the stop came on a step that passes under the 100 ps
+  ceiling. An ``option`` between a stop and ``resume`` does reach the run:
+  a small RC and diode deck with a 5 ns ceiling took 811 in place of 1,105
+  iterations after ``option reltol=1e-2`` and 1,029 after ``option
+  method=trap``. Under the search's 100 ps ceiling the quiet stretches are
+  set by the ceiling, so reltol and the method change nothing there.
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 

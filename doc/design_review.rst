@@ -276,4 +276,17 @@ ran the netlists on decks and sequences of its own.
        doc/failures.rst (CI over its CPU aim).
      - the CPU time of each clean-clone CI run in the README; cpu_aim in
        signoff/pending while it is over.
+   * - T11
+     - critical
+     - The last three landings took 118, 106 and 91 of CI's 120 minutes.
+       The 50 MHz stretch run, the longest single run, started last and
+       measured nothing; ss at -20 C ran the access deck twice; each planted
+       monitor fault reran its row at five corners.
+     - The stretch run moved to ``make lowest`` beside the lowest sweep, the
+       faults fail copies of the monitor rows at ss alone, the access
+       project rows take the locked row's points at ss, the core is signed
+       off beside the macro, and the whole-macro runs lost their last idle
+       cycle and their clocked power-up sleep. doc/failures.rst (CI over its
+       CPU aim, fourth to sixth rounds) has each lever with its figures.
+     - RUNREF
 

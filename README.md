@@ -69,8 +69,8 @@ trim_step_over_span, is on the pending list.
 | flow_routed, route violations | 0 | 0 | stock OpenROAD flow | met |
 | flow_setup, worst setup slack, 5% derate | 0 ns | 0.51 ns | slow corner | met |
 | flow_hold, worst hold slack, 5% derate | 0 ns | 0.13 ns | fast corner | met |
-| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: the run stopped with "timestep too small" at node vddboard at 1.714 us, in the monitor's cycles at the end of the sequence; a `signoff sim` run of fbb6536 by hand had gone through with 0 errors |
-| trim_near_lowest (stretch) | 50 mV | | | not measured in CI; `make lowest` has not been run since 219bf23, which gave 100 mV |
+| low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: outside CI, `make lowest` of 30cf306 stopped with "timestep too small" at node vddboard at 1.714 us, in the monitor's cycles at the end of the sequence |
+| trim_near_lowest (stretch) | 50 mV | 100 mV | tt, ss, ff, fs | missed at those four, not measured at sf: outside CI, `make lowest` of 30cf306 read 0 errors 100 mV below the trimmed supply at tt, ss, ff and fs; at sf the checkerboard at 0.80 V stopped with "timestep too small" at node vddboard at 86.8 ns |
 
 The project adds rows of its own:
 
@@ -154,6 +154,9 @@ stay outside CI. `make lowest` measures both stretch rows
 (sweeps/lowest.toml): the lowest-supply sweep of trim_near_lowest at every
 corner (about 30 to 45 CPU-minutes a corner) and, beside it, the pattern at
 0.90 V and 50 MHz at ss for low_supply. CI prints both rows as not measured.
+Its run of 30cf306 took 44 minutes of wall time and 134 CPU-minutes, beside
+other simulations on the same host, and ended with the failures given in the
+results table.
 `make crossings` runs each block's shortest bench at slow, cold and
 0.90 V, at fast, hot and 0.90 V, and with the passives of the other side
 (about 110 CPU-minutes; doc/crossings.rst), and `make trim-temperature` runs

@@ -288,5 +288,7 @@ ran the netlists on decks and sequences of its own.
        off beside the macro, and the whole-macro runs lost their last idle
        cycle and their clocked power-up sleep. doc/failures.rst (CI over its
        CPU aim, fourth to sixth rounds) has each lever with its figures.
-     - RUNREF
+     - the clean-clone CI run of 953c6bb in the README: 83 minutes and 620
+       CPU-minutes, against 93 and 632 for 3e5b2e1, so the 75-minute bar
+       is still open (ci_wall in signoff/pending).
 

@@ -585,6 +585,24 @@ Tried and dropped in that round:
   method=trap``. Under the search's 100 ps ceiling the quiet stretches are
   set by the ceiling, so reltol and the method change nothing there.
 
+The clean-clone CI run of 953c6bb, with items 11 to 16 in, took 83 minutes
+(1:22:56) of wall time and 620 CPU-minutes, against 93 minutes and 632 for
+3e5b2e1, with every figure of the run before within 1% and the faults done
+in 155 s in place of 416. The 75 minutes are not met. The spec check took 80
+minutes, and the folders' times show why. signoff starts the runs in the
+order of the rows, locked rows first: the five pattern runs (35 minutes
+each), the two access runs and the 100 samples of sense_margin fill the
+eight workers, so the trim bench started at 21 minutes at tt, ss and ff and
+at 36 minutes at sf and fs, and took 34 to 38 minutes a run (two searches
+side by side, then the function run). The lock bench's rows come last among
+the project rows, so its five searches waited until 72 minutes and ended at
+80, with most cores idle. The CPU, a little lower, did not fall by the 40
+CPU-minutes of the stretch run either: the runs took more CPU on the loaded
+host, the lock searches 7 to 8 minutes each where an idle host gave 6 to 7.
+The next cuts are the order of the project rows, with the lock bench and
+the model ahead of the short benches, and fewer iterations in the search's
+measuring cycles, which are 64% of a search.
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 

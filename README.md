@@ -43,12 +43,12 @@ gauge reads fewer stages than a guard count, then steps back up once.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3e5b2e1 (the
+The figures below come from `.ci/run` on a clean clone of commit 953c6bb (the
 whole `signoff run` of signoff/core.toml and signoff/maetrim.toml). The core is
 drawn and every macro bench simulates its extracted netlist (capacitance
 only); the periphery is on the schematic with estimated wire loads. The core
 configuration ended in SIGNOFF PASS. The macro configuration ended in
-**SIGNOFF OPEN**: 34 of its 35 rows were met, and the one missed,
+**SIGNOFF OPEN**: 39 of its 40 rows were met, and the one missed,
 trim_step_over_span, is on the pending list.
 
 | Row | Limit | Worst figure | Where | Status |
@@ -83,10 +83,14 @@ The project adds rows of its own:
 | wake_access_margin before the fourth edge | 2 ns | 8.74 ns | ss, 0.90 V | met |
 | wake_vddp_ready at the release | 95% | 99.99% | every corner | met |
 | bitline_split, largest split at SAE | 500 mV | 344 mV | fs | met |
+| bitline_split_ss, at -20 and 85 C | 500 mV | 291 mV | ss, -20 C | met |
 | write_wen_lead, WEN ahead of the word line | 0 ps | 269 ps | ff | met |
+| write_wen_lead_ss, at -20 and 85 C | 0 ps | 581 ps | ss, -20 C | met |
 | write_wen_release, WEN after the word line falls | 0 ps | 70 ps | ff | met |
+| write_wen_release_ss, at -20 and 85 C | 0 ps | 154 ps | ss, 85 C | met |
 | sense_margin_trimmed, at 0.90 V | 0.1666 | 0.145 | ff (tt, ff, sf, fs) | met |
 | monitor_gauge_full, monitor_gauge_bubbles | 16, 0 | 16, 0 | every corner | met |
+| monitor_gauge_full_ss, monitor_gauge_bubbles_ss, the faults' targets | 16, 0 | 16, 0 | ss | met |
 | trim_step_over_span | 1.2 | 1.054 | ff | missed, in signoff/pending |
 | trim_count_monotonic | 0 | 0 | every corner | met |
 | trim_locks_above_floor | 1 | 1 (code 6, 1.02 V) | ss | met |
@@ -98,16 +102,17 @@ The project adds rows of its own:
 
 The planted faults were all caught in that run: fault_layout (a replica cut
 one cell late) by LVS of the core, fault_circuit (a gauge latch wired to VSS)
-by monitor_gauge_bubbles, fault_circuit_model (a padding unit's foot device
-drawn 1.3 um long) by monitor_gauge_full, and fault_logic (the controller
+by monitor_gauge_bubbles_ss, fault_circuit_model (a padding unit's foot device
+drawn 1.3 um long) by monitor_gauge_full_ss, and fault_logic (the controller
 judging the first capture after the supply moved) by controller_bench.
-The macro's faults took 416 s after the benches.
+The macro's faults took 155 s after the benches, against 416 s when the
+monitor faults ran at five corners.
 
 The lock bench searches once at each corner with PAD 0 and a clock period at
 which the macro's read path fails between two codes above the floor (tt
 3.0 ns, ss 3.5 ns, ff 2.2 ns, sf 3.3 ns, fs 2.6 ns). Every search ended on its
-characterized code, 0.97 V at tt, ff and sf and 1.02 V at ss and fs, in 6 to
-7 CPU-minutes. The sense offset sigma on floating bitlines was 31.9, 24.7,
+characterized code, 0.97 V at tt, ff and sf and 1.02 V at ss and fs, in 7 to
+8 minutes each on the loaded host. The sense offset sigma on floating bitlines was 31.9, 24.7,
 41.4, 26.5 and 38.6 mV at tt, ss, ff, sf and fs, and 26.1, 33.0, 23.0 and
 30.3 mV at tt, ff, sf and fs at 0.90 V.
 
@@ -118,16 +123,21 @@ timing 0.64, decoder 0.09, array 0.01, bitline restore 0.14, write drivers
 0.03, sense amplifiers 0.55, latches 0.16, output drivers 0.54, and the rest
 0.27 pJ. The datasheet (doc/datasheet.rst) gives every figure at each corner.
 
-That `.ci/run` took 93 minutes (1:32:57) of wall time and 632 CPU-minutes
+That `.ci/run` took 83 minutes (1:22:56) of wall time and 620 CPU-minutes
 (user and system, /usr/bin/time) on the 8-core 2.45 GHz EPYC host, with the
-host otherwise idle, against an aim of 240 CPU-minutes, a ceiling of 400 and
-CI's limit of 120 minutes. The trim bench took about 20 CPU-minutes a corner
-for its two searches, the model bench about 9, and the lock bench about 7.
-The runs before it: e38e270, the CI of the last landing, passed in
-6,356 s; 34f3af7 took 113 minutes and 657 CPU-minutes; b4e9114 took 105
-minutes and 595 CPU-minutes. A run of fef7f45 was stopped after 23 minutes
-to free the host. Over the aim and the ceiling is listed in signoff/pending
-(cpu_aim).
+host otherwise idle. That is over the 75 minutes that CI must stay within, and
+over the aim of 240 CPU-minutes and the ceiling of 400. CI's own limit is 120
+minutes. The spec check took 80 of the 83 minutes. Its runs are started in
+the order of the rows, so the five pattern runs (35 minutes each) and the 100
+samples of sense_margin come before the trim bench, whose runs at sf and fs
+started 36 minutes in and took about 34 minutes each (two searches of 10 to
+12 CPU-minutes side by side, then the function run), and the lock bench's
+five searches, whose rows come last, started 72 minutes in and ended at 80.
+The runs before it: 3e5b2e1 took 93 minutes and 632 CPU-minutes; 87407da, the
+CI of the last landing, passed in 5,459 s; e38e270 passed in 6,356 s;
+34f3af7 took 113 minutes and 657 CPU-minutes; b4e9114 took 105 minutes and
+595 CPU-minutes. Over the bar, the aim and the ceiling is listed in
+signoff/pending (ci_wall, cpu_aim).
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.

@@ -596,9 +596,8 @@ eight workers, so the trim bench started at 21 minutes at tt, ss and ff and
 at 36 minutes at sf and fs, and took 34 to 38 minutes a run (two searches
 side by side, then the function run). The lock bench's rows come last among
 the project rows, so its five searches waited until 72 minutes and ended at
-80, with most cores idle. The CPU, a little lower, did not fall by the 40
-CPU-minutes of the stretch run either: the runs took more CPU on the loaded
-host, the lock searches 7 to 8 minutes each where an idle host gave 6 to 7.
+80, with most cores idle. The CPU fell by only 12 CPU-minutes, less than
+the stretch run alone had taken, and the cause was not looked into.
 The next cuts are the order of the project rows, with the lock bench and
 the model ahead of the short benches, and fewer iterations in the search's
 measuring cycles, which are 64% of a search.

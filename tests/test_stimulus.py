@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+import pattern_post
 import stimulus
 
 
@@ -112,7 +113,7 @@ def test_clock_is_stopped_through_the_power_up_sleep():
 
 def test_pattern_holds_the_pins_high_through_the_sleep_window():
     seq = stimulus.pattern_sequence()
-    window = [k for k, c in enumerate(seq) if k > stimulus.first_awake(seq) and c.sleep and not c.clock]
+    window = pattern_post.stopped_sleep(seq)
     for name in ["WE", "TRIM", "A0", "A3", "D0", "D15"]:
         levels = stimulus.signal_levels(seq, name)
         assert all(levels[k] == 1 for k in window), name

@@ -49,7 +49,8 @@ drawn and every macro bench simulates its extracted netlist (capacitance
 only); the periphery is on the schematic with estimated wire loads. The core
 configuration ended in SIGNOFF PASS. The macro configuration ended in
 **SIGNOFF OPEN**: 39 of its 40 rows were met, and the one missed,
-trim_step_over_span, is on the pending list.
+trim_step_over_span, is on the pending list. After 953c6bb only the documents,
+the pending list and one test changed.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

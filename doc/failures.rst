@@ -598,9 +598,12 @@ side by side, then the function run). The lock bench's rows come last among
 the project rows, so its five searches waited until 72 minutes and ended at
 80, with most cores idle. The CPU fell by only 12 CPU-minutes, less than
 the stretch run alone had taken, and the cause was not looked into.
-The next cuts are the order of the project rows, with the lock bench and
-the model ahead of the short benches, and fewer iterations in the search's
-measuring cycles, which are 64% of a search.
+A replay of the run's own durations through eight workers in the order of
+the rows gives 80.1 minutes, and 77.6 with the lock bench first among the
+project rows. The runs add up to 616 minutes, 77 on eight cores, so the
+order gains little, and the next cuts have to come from the runs
+themselves: the search's measuring cycles (64% of a search's iterations),
+the pattern runs and the trim bench's function runs.
 
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------

@@ -72,7 +72,7 @@ class MacroRun:
 
 def macro_sequence(supplies):
     """Power-up and wake at the first supply, the two words written, then a read pair at each supply."""
-    seq = stimulus.idle(2, sleep=1) + stimulus.wake_then()
+    seq = stimulus.power_up() + stimulus.wake_then()
     seq += [stimulus.Cycle(ce=1, we=1, address=15, data=stimulus.MASK, phase="write"),
             stimulus.Cycle(ce=1, we=1, address=0, data=0, phase="write")]
     cycle_supplies = [supplies[0]] * len(seq)
@@ -322,6 +322,11 @@ def main():
     reads = {vdd: model_measure.read_pieces(waves, run.seq, f"access{index}", vdd)
              for index, vdd in enumerate(run.supplies)}
 
+    # The project rows on the read path and the write driver at tt, ff, sf and fs read the writes and the first
+    # read pair of this run, which come at the corner's own supply, in place of an access run of their own.
+    writes = [vdd for cycle, vdd in zip(run.seq, run.cycle_supplies) if cycle.ce and cycle.we]
+    corner = model_measure.write_and_read_figures(waves, run.seq, "access0", run.supplies[0], writes)
+
     points = {piece: [] for piece in model_fit.PIECES}
     for vdd, read in sorted(reads.items()):
         points["wordline"].append((vdd, read.wordline_ns))
@@ -344,6 +349,8 @@ def main():
     print(f"access_error_pct = {error:.4g}")
     print(f"gauge_error_stages = {gauge_error}")
     print(f"march_errors = {march_errors}")
+    for name, value in corner.items():
+        print(f"{name} = {value:.6g}")
     for vdd in sorted(run.supplies):
         print(f"access_ns_{millivolts(vdd)}mv = {reads[vdd].access_ns:.5g}")
         print(f"model_access_ns_{millivolts(vdd)}mv = {model[vdd][0]:.5g}")

@@ -16,6 +16,9 @@ OFFSET_SAMPLE_NS = 4.0
 # the offsets on floating bitlines matched those read at 4 ns on every call.
 OFFSET_EARLY_NS = 2.5
 PERIOD_NS = 10.0
+# The deck's supply ramps up in its first nanosecond; the read's clock edge comes at 1.5 periods.
+RAMP_END_NS = 2.0
+READ_FROM_NS = 1.5 * PERIOD_NS - 0.5
 
 
 def write_deck(template, folder):
@@ -38,9 +41,19 @@ def measure_offset(folder, vdd):
 def measure_split(folder, vdd):
     session = sense_measure.Session(write_deck("sense_split.sp", folder), folder / "sense_split.log")
     try:
+        # The write cycle only sets up the read, so it runs with no step ceiling, from the end of the supply ramp
+        # (where one sample stalled without the ceiling) to half a nanosecond before the read's clock edge.
+        session.run(f"stop when time > {RAMP_END_NS:.6g}n")
+        session.run(f"tran 20p {2 * PERIOD_NS - 1:.6g}n uic")
+        session.run("delete all")
+        session.run("set nostepsizelimit")
+        session.run(f"stop when time > {READ_FROM_NS:.6g}n")
+        session.run("resume")
+        session.run("delete all")
+        session.run("unset nostepsizelimit")
         # Nothing after the read's SAE is measured, so the run halts once SAE is high.
         session.run(f"stop when time > {1.5 * PERIOD_NS:.6g}n when v(sae) > {0.9 * vdd:.6g}")
-        session.run(f"tran 20p {2 * PERIOD_NS - 1:.6g}n uic")
+        session.run("resume")
         return sense_measure.split_mv(session, vdd, 1.5 * PERIOD_NS)
     finally:
         session.close()

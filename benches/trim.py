@@ -6,24 +6,45 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import characterized  # noqa: E402
 import trim_measure  # noqa: E402
 import trim_search  # noqa: E402
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    searches = trim_search.run_searches(folder, trim_search.macro_monitor())
-    complete = trim_search.print_figures(searches)
+    # Where the characterized PAD lets the search run down to the floor, the checkerboard starts there beside the
+    # searches, and it runs again at the searches' supply if they end anywhere else. The figure always comes from a
+    # run at the trimmed supply.
+    guess = trim_measure.FLOOR_VOLTS if os.environ["SIGNOFF_CORNER"] in characterized.FLOOR_TRIM_CORNERS else None
+    early = None
+    try:
+        if guess is not None:
+            early = trim_search.start_pattern(trim_search.pattern_folder(folder, guess, "function"), guess, "function")
+        searches = trim_search.run_searches(folder, trim_search.macro_monitor())
+        complete = trim_search.print_figures(searches)
 
-    # With no locked search there is no supply to check, so the run fails without an errors figure.
-    volts = trim_measure.trimmed_volts(searches)
-    if volts is None:
-        raise RuntimeError("no search ended with done and without fail, so there is no trimmed supply")
-    print(f"trimmed_vdd = {volts:.3f}")
-    sys.stdout.flush()
-    # checkerboard and inverse after a wake from power-up at the trimmed supply
-    print(f"errors = {trim_search.run_pattern(folder, volts, 'function')}")
-    return 0 if complete else 1
+        # With no locked search there is no supply to check, so the run fails without an errors figure.
+        volts = trim_measure.trimmed_volts(searches)
+        if volts is None:
+            raise RuntimeError("no search ended with done and without fail, so there is no trimmed supply")
+        print(f"trimmed_vdd = {volts:.3f}")
+        sys.stdout.flush()
+        # checkerboard and inverse after a wake from power-up at the trimmed supply
+        if early is not None and abs(volts - guess) < 1e-9:
+            errors = trim_search.finish_pattern(trim_search.pattern_folder(folder, guess, "function"), guess,
+                                                "function", *early)
+        else:
+            if early is not None:
+                print(f"trim: the searches ended at {volts:.3f} V, so the run started at {guess:.3f} V is dropped",
+                      file=sys.stderr)
+                trim_search.stop_pattern(*early)
+            errors = trim_search.run_pattern(folder, volts, "function")
+        print(f"errors = {errors}")
+        return 0 if complete else 1
+    finally:
+        if early is not None:
+            trim_search.stop_pattern(*early)
 
 
 if __name__ == "__main__":

@@ -45,6 +45,12 @@ LOCKS = {
 }
 
 
+# Corners at which the characterized PAD lets the 100 MHz trim search run down to the 0.90 V floor, as it did in the
+# CI run of 953c6bb; at ss the read path stops it above the floor (1.02 V there). The trim bench starts its
+# checkerboard at the floor beside the searches at these corners, as a head start only.
+FLOOR_TRIM_CORNERS = ("tt", "ff", "sf", "fs")
+
+
 def lock(corner):
     if corner not in LOCKS:
         raise ValueError(f"no lock period is characterized for corner {corner!r}")

@@ -46,6 +46,17 @@ def segment(seq, phase):
     return [dataclasses.replace(c, phase="access" if c.phase == phase else f"other {c.phase}") for c in seq]
 
 
+def write_and_read_figures(waves, seq, phase, vdd, write_supplies):
+    """The access bench's read-path and write-driver figures (scripts/access_post.py) from the reads of one phase
+    and every write, which must all run at that phase's supply. write_supplies gives the supply of each write."""
+    if not write_supplies or any(abs(v - vdd) > 1e-9 for v in write_supplies):
+        raise ValueError(f"the writes run at {write_supplies} V, not all at {vdd:g} V")
+    figures = access_post.measure(with_supply(waves, vdd), segment(seq, phase), writes=True)
+    if figures["access_errors"]:
+        raise ValueError(f"{figures['access_errors']} read errors at {vdd:g} V")
+    return {name: value for name, value in figures.items() if name not in ("access_errors", "access_ns")}
+
+
 def read_pieces(waves, seq, phase, vdd):
     """Access at one supply by scripts/access_post.py, split at the word line and sense enable.
 

@@ -287,10 +287,11 @@ def reached_or_quit(mark):
 def simulated_cycles(seq):
     """The cycles that the transient runs.
 
-    An idle cycle right after the last access only sets the levels that the inputs move to in that access, and no
-    figure reads past its rising edge, so the transient stops at that edge and saves the cycle.
+    An idle cycle right after the last access, or after the monitor's last cycle, only sets the levels that the
+    inputs move to in that cycle, and no figure reads past its rising edge (the GAUGE pins are read in the monitor's
+    last cycle), so the transient stops at that edge and saves the cycle.
     """
-    if len(seq) > 1 and not seq[-1].ce and not seq[-1].sleep and seq[-2].ce:
+    if len(seq) > 1 and not seq[-1].ce and not seq[-1].sleep and not seq[-1].trim and (seq[-2].ce or seq[-2].trim):
         return seq[:-1]
     return seq
 

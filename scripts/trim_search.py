@@ -249,17 +249,26 @@ def finish_pattern(folder, vdd, sequence, process, log):
     return int(trim_measure.printed_value(post.stdout, "errors"))
 
 
+def pattern_folder(folder, volts, sequence):
+    return folder / f"{sequence}_{round(volts * 1000)}mv"
+
+
+def stop_pattern(process, log):
+    """Kill a pattern run that is still going; one that has ended is left as it is."""
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    log.close()
+
+
 def run_pattern(folder, volts, sequence):
     """Bit errors of one run of the named sequence at the given supply."""
-    run_folder = folder / f"{sequence}_{round(volts * 1000)}mv"
+    run_folder = pattern_folder(folder, volts, sequence)
     process, log = start_pattern(run_folder, volts, sequence)
     try:
         return finish_pattern(run_folder, volts, sequence, process, log)
     finally:
-        if process.poll() is None:
-            process.kill()
-            process.wait()
-        log.close()
+        stop_pattern(process, log)
 
 
 def print_figures(searches, guard=GUARD):

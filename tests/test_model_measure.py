@@ -41,9 +41,10 @@ SEQUENCE = [stimulus.Cycle(ce=1, we=1, address=15, data=0xFFFF, phase="write"),
 SUPPLIES = [1.2, 1.2, 1.2, 1.2, 0.9, 0.9, 0.9, 0.9]
 
 
-def macro_waves(timing, slow_bit=7, slow_extra=0.2):
+def macro_waves(timing, slow_bit=7, slow_extra=0.2, writes=None, blb_drop=None):
     """timing[phase] = [(word line, sense enable, Q) delays in ns for each read of that phase]; one Q bit of the
-    first read of each phase is slow_extra later than the others."""
+    first read of each phase is slow_extra later than the others. writes gives (WEN rise, word line rise, WEN fall,
+    word line fall) in ns for each write, and blb_drop[phase] how far BLB falls in that phase's reads."""
     end = (len(SEQUENCE) + 1) * PERIOD
     clock = [(0.0, 0.0)]
     for k, vdd in enumerate(SUPPLIES):
@@ -70,6 +71,21 @@ def macro_waves(timing, slow_bit=7, slow_extra=0.2):
         for bit in range(16):
             delay = output + (slow_extra if bit == slow_bit and number == 0 else 0.0)
             q[bit] += [(edge + delay * NS, vdd * ((expected >> bit) & 1))]
+    wen = [(0.0, 0.0)]
+    for number, (index, cycle) in enumerate((k, c) for k, c in enumerate(SEQUENCE) if c.ce and c.we):
+        if writes is None:
+            break
+        edge = stimulus.edge_time(index, PERIOD)
+        wen_rise, line_rise, wen_fall, line_fall = writes[number]
+        wen += [(edge + wen_rise * NS, 1.2), (edge + wen_fall * NS, 0.0)]
+        wordlines[cycle.address] += [(edge + line_rise * NS, 1.2), (edge + line_fall * NS, 0.0)]
+        wordlines[cycle.address].sort()
+    if writes is not None:
+        columns["v(xdut.wen)"] = steps(wen, end)
+    blb = [(0.0, 1.2)]
+    for index, phase, _, _ in stimulus.expected_reads(SEQUENCE):
+        edge = stimulus.edge_time(index, PERIOD)
+        blb += [(edge + 0.5 * NS, 1.2 - (blb_drop or {}).get(phase, 0.0)), (edge + 5 * NS, 1.2)]
     columns["v(xdut.wl0)"] = steps(wordlines[0], end)
     columns["v(xdut.wl15)"] = steps(wordlines[15], end)
     columns["v(xdut.sae)"] = steps(sense, end)
@@ -79,8 +95,8 @@ def macro_waves(timing, slow_bit=7, slow_extra=0.2):
             columns[f"v(xdut.xdecoder.p{group}{line})"] = steps(predecode, end)
     for bit in range(16):
         columns[f"v(q{bit})"] = steps(q[bit], end)
-        for side in ("bl", "blb"):
-            columns[f"v(xdut.{side}{bit})"] = [(0.0, 1.2), (end, 1.2)]
+        columns[f"v(xdut.bl{bit})"] = [(0.0, 1.2), (end, 1.2)]
+        columns[f"v(xdut.blb{bit})"] = steps(blb, end)
     return table(columns, end)
 
 
@@ -123,6 +139,41 @@ def test_read_pieces_fails_on_a_read_error():
                          "access1": [(0.9, 1.9, 2.8), (0.8, 1.7, 2.6)]})
     with pytest.raises(ValueError):
         model_measure.read_pieces(waves, SEQUENCE, "access0", 1.2)
+
+
+WRITES = [(0.3, 0.5, 2.0, 1.6), (0.2, 0.6, 2.2, 1.7)]
+READS = {"access0": [(0.6, 1.2, 1.8), (0.5, 1.3, 1.7)], "access1": [(0.9, 1.9, 2.8), (0.8, 1.7, 2.6)]}
+
+
+@pytest.mark.parametrize("writes", [WRITES, WRITES[::-1]])
+def test_write_and_read_figures_known_answer_in_either_order(writes):
+    # every read word is 0xFFFF or 0, so BL is the high side of bit 15's read and BLB the high side of word 0's
+    waves = macro_waves(READS, writes=writes, blb_drop={"access0": 0.0, "access1": 0.3})
+    figures = model_measure.write_and_read_figures(waves, SEQUENCE, "access0", 1.2, [1.2, 1.2])
+    # the lead is the smaller of 0.2 and 0.4 ns, the release the smaller of 0.4 and 0.5 ns
+    assert figures["wen_lead_ps"] == pytest.approx(200, abs=15)
+    assert figures["wen_release_ps"] == pytest.approx(400, abs=15)
+    # the reads at the other supply, where BLB falls by 0.3 V, are left out
+    assert figures["split_at_sae_mv"] == pytest.approx(0.0, abs=1)
+    assert "access_ns" not in figures
+    other = model_measure.write_and_read_figures(waves, SEQUENCE, "access1", 0.9, [0.9, 0.9])
+    assert other["split_at_sae_mv"] == pytest.approx(300, abs=5)
+
+
+def test_write_and_read_figures_refuse_a_write_at_another_supply():
+    waves = macro_waves(READS, writes=WRITES)
+    with pytest.raises(ValueError):
+        model_measure.write_and_read_figures(waves, SEQUENCE, "access0", 1.2, [1.2, 0.9])
+    with pytest.raises(ValueError):
+        model_measure.write_and_read_figures(waves, SEQUENCE, "access0", 1.2, [])
+
+
+def test_write_and_read_figures_fail_on_a_read_error_or_without_wen():
+    broken = dict(READS, access0=[(0.6, 1.2, 1.8), (0.5, 1.3, 9.5)])
+    with pytest.raises(ValueError):
+        model_measure.write_and_read_figures(macro_waves(broken, writes=WRITES), SEQUENCE, "access0", 1.2, [1.2, 1.2])
+    with pytest.raises(WaveformError):
+        model_measure.write_and_read_figures(macro_waves(READS), SEQUENCE, "access0", 1.2, [1.2, 1.2])
 
 
 VDD = 1.0

@@ -159,6 +159,18 @@ def test_transient_stops_at_the_idle_edge_after_the_last_access():
         text = stimulus.include_text(bench)
         assert f".param stop_cycles={len(seq)}" in text
         assert f"solver_switch{len(stimulus.solver_switches(seq, bench))}=" not in text
-    # the pattern's last cycles are the monitor's, and its trailing idle stays
+
+
+def test_pattern_stops_at_the_idle_edge_after_the_gauge_is_read():
     seq = stimulus.pattern_sequence()
-    assert f".param stop_cycles={len(seq) + 1}" in stimulus.include_text("pattern")
+    assert seq[-2].trim and not seq[-1].trim
+    assert f".param stop_cycles={len(seq)}" in stimulus.include_text("pattern")
+    # the GAUGE pins are read in the monitor's last cycle, before the edge where the run stops
+    period = 10e-9
+    assert pattern_post.sample_time(len(seq) - 2, period) < stimulus.stop_time(seq[:-1]) * period
+
+
+def test_a_trailing_idle_cycle_stays_after_a_sleep_or_an_idle_cycle():
+    for seq in ([stimulus.Cycle(sleep=1), stimulus.Cycle()], [stimulus.Cycle(), stimulus.Cycle()],
+                [stimulus.Cycle(ce=1), stimulus.Cycle(trim=1)]):
+        assert stimulus.simulated_cycles(seq) == seq

@@ -256,7 +256,11 @@ Figures
 -------
 
 The figures come from the clean-clone CI run of 3e5b2e1 (``signoff run`` of
-signoff/maetrim.toml). Each says where it comes from:
+signoff/maetrim.toml). There the clock-to-Q, bitline split and WEN figures at
+tt, ff, sf and fs came from the access bench; in CI runs after 953c6bb they
+come from the model bench's whole-macro run, whose two writes and first read
+pair at the corner's own supply are the access bench's (doc/failures.rst, CI
+over its CPU aim, item 19). Each figure says where it comes from:
 
 - extracted: the whole macro with the core from its extracted layout
   (capacitance only) and the periphery from the schematic with estimated wire

@@ -205,8 +205,9 @@ ran the netlists on decks and sequences of its own.
      - A skewed trip inverter, the word line cut through the enable rail of
        the drivers, and two cells on RBL. The split at SAE is now 280 to
        415 mV, and the sense amplifier is sized for it.
-     - access bench (split_at_sae_mv, bitline_low_mv) at every corner through
-       the project row bitline_split; sense rows.
+     - split_at_sae_mv and bitline_low_mv through the project row
+       bitline_split, from the model bench's whole-macro run at tt, ff, sf
+       and fs and the access bench at ss; sense rows.
    * - T3
      - major
      - Read energy sat at 2.91 pJ against 3 pJ before the wire of the drawn
@@ -230,7 +231,8 @@ ran the netlists on decks and sequences of its own.
      - Cross-coupled PMOS in the write driver hold it at VDDP, and WEN now
        rises from the decoder copy, at least 242 ps ahead of the word line.
      - function rows at every corner; project rows write_wen_lead and
-       write_wen_release (access bench).
+       write_wen_release (model bench's whole-macro run at tt, ff, sf and
+       fs, access bench at ss).
    * - T6
      - major
      - With another power-up seed the whole macro at sf stopped with

@@ -605,6 +605,78 @@ order gains little, and the next cuts have to come from the runs
 themselves: the search's measuring cycles (64% of a search's iterations),
 the pattern runs and the trim bench's function runs.
 
+A seventh round went after the runs themselves, with the same rule. A profile
+of the pattern run at tt (ngspice's rusage at each solver switch) gave 61,528
+Newton iterations: the ramp and power-up sleep 833, the first wake 4,234, the
+48 accesses 28,608 (596 a cycle), the sleep window and second wake 7,104 over
+12 cycles, the 16 retention reads 10,130 and the monitor's six cycles 10,619.
+The access deck at tt spent 39% of its 10,643 iterations in the first wake.
+
+17. The sense bench's split deck runs the write cycle with no step ceiling
+    (``set nostepsizelimit`` at a stop), from the end of the supply ramp at
+    2 ns to half a nanosecond before the read's clock edge, and the read keeps
+    its 20 ps ceiling. On tt sample 1 the deck took 8.3 in place of 16.8
+    CPU-seconds with the split at 316.30 in place of 316.31 mV. Over the 20
+    samples of each corner sense_margin moved by at most 0.01% (0.1210179
+    against 0.1210069 at ff) and sense_margin_trimmed by at most 0.003%,
+    and single splits by at most 0.21% (ff, 0.90 V). A sample took about 25 in
+    place of 35 CPU-seconds.
+18. The project rows bitline_split, write_wen_lead and write_wen_release at
+    tt, ff, sf and fs read the model bench's whole-macro run, whose two
+    writes and first read pair come at the corner's own supply before its
+    supply steps, where the access bench ran the same writes and reads again.
+    At tt the split came out at 322.88 against 322.82 mV, the WEN lead at
+    371.76 ps in both and the release at 98.47 against 98.06 ps (0.4%); at ff
+    all three agreed to five digits. That is four access runs fewer, about 20
+    CPU-minutes. At ss the rows keep the access bench's two runs, which the
+    locked access row needs anyway.
+19. The model bench's macro run stops the bench clock through the power-up
+    sleep, as the other whole-macro decks do (item 12). Every printed figure
+    at tt, ss and ff was unchanged, and the macro run took 7.17 in place of
+    7.41 CPU-minutes at ss and 6.72 in place of 6.93 at ff.
+20. The pattern run stops at the rising edge of the idle cycle after the
+    monitor's last cycle, as the other runs stop after their last access
+    (item 11): the GAUGE pins are read in the monitor's last cycle, before
+    that edge, and nothing after it is read.
+21. The trim bench starts its checkerboard at the 0.90 V floor beside the two
+    searches at tt, ff, sf and fs, where the searches have ended at the
+    floor, and runs it again at the searches' supply if they end anywhere
+    else. The figure always comes from a run at the trimmed supply. At ss,
+    which trims to 1.02 V, the bench runs as before. This costs no CPU where
+    the guess holds, and takes the searches (about 16 minutes side by side)
+    off the longest chain of the run, the pattern run and then the trim bench
+    at sf and fs, which started 36 minutes in.
+22. Among the project rows the lock bench's come first, then the monitor,
+    the wake and the sense samples at 0.90 V, longest runs first.
+
+Tried and dropped in that round:
+
+- The split deck with no ceiling from time 0. tt sample 2 stopped with
+  "timestep too small" at 0.48 ns, in the supply ramp (node xclock.net1),
+  where the lifted ceiling also lifts ngspice's smallest step to 1e-11 of
+  it. The ramp keeps the ceiling (item 17).
+- A 5 ps in place of 2 ps step in the offset calls moved single offsets by up
+  to 0.44 mV (1.6%) at ff.
+- Offset calls stopped once an output fell below a tenth of the supply, then
+  resumed until one came back above nine tenths, and read 0.3 ns later. Both
+  outputs fall together before the call, so the first stop is no call, and 4
+  of 20 tt samples at 0.90 V failed: two with "Too many iterations without
+  convergence" after a resume, two after a run paused at its last point,
+  which left the next run of the session unable to start.
+- Offset calls stopped, before their sample time, where a behavioural flag
+  showed the outputs half a supply apart with the latch agreeing. One tt
+  sample gave the same offset in 5.6 in place of 10.2 CPU-seconds, and the
+  sweep of all corners ran through, but fs sample 9 moved from -32.21 to
+  -25.03 mV and sf sample 9 by 1.9 mV: near the offset the outputs and the
+  latch can show a call that the amplifier then reverses, so a call is read
+  where the amplifier has had its time. sense_margin moved by 0.73% at fs.
+- Trapezoidal integration at reltol 1e-4 for the first wake's idle cycles
+  after the in-rush (from 29 ns). The access deck at tt took 9,956 in place
+  of 10,643 iterations with every access figure within 0.4%, about 8
+  CPU-minutes over all the wakes of a CI run, but it puts the reset release
+  under the trapezoidal rule, untried at sf, where the first wake has stopped
+  before.
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 

@@ -288,9 +288,15 @@ ran the netlists on decks and sequences of its own.
        faults fail copies of the monitor rows at ss alone, the access
        project rows take the locked row's points at ss, the core is signed
        off beside the macro, and the whole-macro runs lost their last idle
-       cycle and their clocked power-up sleep. doc/failures.rst (CI over its
-       CPU aim, fourth to sixth rounds) has each lever with its figures.
-     - the clean-clone CI run of 953c6bb in the README: 83 minutes and 620
-       CPU-minutes, against 93 and 632 for 3e5b2e1, so the 75-minute bar
-       is still open (ci_wall in signoff/pending).
+       cycle and their clocked power-up sleep. Then the sense split deck's
+       write cycle lost its step ceiling, the access project rows at tt, ff,
+       sf and fs read the model bench's whole-macro run, the trim bench
+       starts its checkerboard beside its searches where they end at the
+       floor, and the longest project rows run first. doc/failures.rst (CI
+       over its CPU aim, fourth to seventh rounds) has each lever with its
+       figures.
+     - the clean-clone CI run of a3058ed in the README: 73 minutes and 562
+       CPU-minutes, against 83 and 620 for 953c6bb and 93 and 632 for
+       3e5b2e1. The 75-minute bar is met; the CPU aim is not (cpu_aim in
+       signoff/pending).
 

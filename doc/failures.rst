@@ -677,6 +677,16 @@ Tried and dropped in that round:
   under the trapezoidal rule, untried at sf, where the first wake has stopped
   before.
 
+The clean-clone CI run of a3058ed, with items 17 to 22 in, took 73 minutes
+(1:12:43) of wall time and 562 CPU-minutes, against 83 and 620 for 953c6bb,
+with every figure of that run within 0.4% and the faults done in 154 s. The
+75 minutes are met, by 2 minutes. The spec check took 70 minutes: the 100
+samples of sense_margin were done by 17 minutes in place of 22, the trim
+bench's runs at sf and fs started at 37 minutes, when the pattern runs
+ended, and ended by 64, and the lock searches ran from 50 to 66 minutes.
+Each new row of a later issue has to find its own room, since the run is
+still bound by its CPU: 562 CPU-minutes are 70 minutes on eight cores.
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 

@@ -43,14 +43,15 @@ gauge reads fewer stages than a guard count, then steps back up once.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 953c6bb (the
+The figures below come from `.ci/run` on a clean clone of commit a3058ed (the
 whole `signoff run` of signoff/core.toml and signoff/maetrim.toml). The core is
 drawn and every macro bench simulates its extracted netlist (capacitance
 only); the periphery is on the schematic with estimated wire loads. The core
 configuration ended in SIGNOFF PASS. The macro configuration ended in
 **SIGNOFF OPEN**: 39 of its 40 rows were met, and the one missed,
-trim_step_over_span, is on the pending list. After 953c6bb only the documents,
-the pending list and one test changed.
+trim_step_over_span, is on the pending list. Every figure is the one of the
+run of 953c6bb before it to within 0.4%. After a3058ed only the documents and
+the pending list changed.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -106,7 +107,7 @@ one cell late) by LVS of the core, fault_circuit (a gauge latch wired to VSS)
 by monitor_gauge_bubbles_ss, fault_circuit_model (a padding unit's foot device
 drawn 1.3 um long) by monitor_gauge_full_ss, and fault_logic (the controller
 judging the first capture after the supply moved) by controller_bench.
-The macro's faults took 155 s after the benches, against 416 s when the
+The macro's faults took 154 s after the benches, against 416 s when the
 monitor faults ran at five corners.
 
 The lock bench searches once at each corner with PAD 0 and a clock period at
@@ -124,21 +125,35 @@ timing 0.64, decoder 0.09, array 0.01, bitline restore 0.14, write drivers
 0.03, sense amplifiers 0.55, latches 0.16, output drivers 0.54, and the rest
 0.27 pJ. The datasheet (doc/datasheet.rst) gives every figure at each corner.
 
-That `.ci/run` took 83 minutes (1:22:56) of wall time and 620 CPU-minutes
+That `.ci/run` took **73 minutes (1:12:43) of wall time and 562 CPU-minutes**
 (user and system, /usr/bin/time) on the 8-core 2.45 GHz EPYC host, with the
-host otherwise idle. That is over the 75 minutes that CI must stay within, and
-over the aim of 240 CPU-minutes and the ceiling of 400. CI's own limit is 120
-minutes. The spec check took 80 of the 83 minutes. Its runs are started in
-the order of the rows, so the five pattern runs (35 minutes each) and the 100
-samples of sense_margin come before the trim bench, whose runs at sf and fs
-started 36 minutes in and took about 34 minutes each (two searches of 10 to
-12 CPU-minutes side by side, then the function run), and the lock bench's
-five searches, whose rows come last, started 72 minutes in and ended at 80.
-The runs before it: 3e5b2e1 took 93 minutes and 632 CPU-minutes; 87407da, the
-CI of the last landing, passed in 5,459 s; e38e270 passed in 6,356 s;
-34f3af7 took 113 minutes and 657 CPU-minutes; b4e9114 took 105 minutes and
-595 CPU-minutes. Over the bar, the aim and the ceiling is listed in
-signoff/pending (ci_wall, cpu_aim).
+host otherwise idle. That is within the 75 minutes that CI must stay within,
+by 2 minutes, and over the aim of 240 CPU-minutes and the ceiling of 400
+(cpu_aim in signoff/pending). CI's own limit is 120 minutes. pytest passed
+338 tests. The macro's spec check took 70 minutes and its faults 154 s. Its
+runs start in the order of the rows, locked rows first: the five pattern runs
+took the first 37.5 minutes, the 100 samples of sense_margin were done by 17
+minutes, so the trim bench started at 16 minutes at tt, ss and ff and at 37 at
+sf and fs, and its last run ended at 64 minutes. The lock bench's searches,
+now first among the project rows, ran from 50 to 66 minutes, and the sense
+samples at 0.90 V, last, ended at 70.
+
+What this run saves against the one of 953c6bb (doc/failures.rst, CI over its
+CPU aim, seventh round): the sense bench's split deck runs its write cycle
+without a step ceiling (a sample takes about 25 in place of 35 CPU-seconds);
+the project rows bitline_split, write_wen_lead and write_wen_release at tt,
+ff, sf and fs read the model bench's whole-macro run, whose writes and first
+read pair at the corner's supply are the access bench's, so four access runs
+(about 20 CPU-minutes) are gone; the model bench stops the bench clock through
+its power-up sleep; the pattern run stops after the monitor's last cycle; the
+trim bench starts its checkerboard at the 0.90 V floor beside its two
+searches at tt, ff, sf and fs, where they end, so the searches leave the
+longest chain of the run; and the project rows run longest first.
+
+The runs before it: 953c6bb took 83 minutes and 620 CPU-minutes; 3e5b2e1 took
+93 minutes and 632 CPU-minutes; 87407da, the CI of an earlier landing, passed
+in 5,459 s; e38e270 passed in 6,356 s; 34f3af7 took 113 minutes and 657
+CPU-minutes; b4e9114 took 105 minutes and 595 CPU-minutes.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.

@@ -20,7 +20,8 @@ def main():
     early = None
     try:
         if guess is not None:
-            early = trim_search.start_pattern(trim_search.pattern_folder(folder, guess, "function"), guess, "function")
+            early_folder = trim_search.pattern_folder(folder, guess, "function")
+            early = trim_search.start_pattern(early_folder, guess, "function")
         searches = trim_search.run_searches(folder, trim_search.macro_monitor())
         complete = trim_search.print_figures(searches)
 
@@ -32,19 +33,18 @@ def main():
         sys.stdout.flush()
         # checkerboard and inverse after a wake from power-up at the trimmed supply
         if early is not None and abs(volts - guess) < 1e-9:
-            errors = trim_search.finish_pattern(trim_search.pattern_folder(folder, guess, "function"), guess,
-                                                "function", *early)
+            errors = trim_search.finish_pattern(early_folder, guess, "function", *early)
         else:
             if early is not None:
                 print(f"trim: the searches ended at {volts:.3f} V, so the run started at {guess:.3f} V is dropped",
                       file=sys.stderr)
-                trim_search.stop_pattern(*early)
+                trim_search.stop_process(*early)
             errors = trim_search.run_pattern(folder, volts, "function")
         print(f"errors = {errors}")
         return 0 if complete else 1
     finally:
         if early is not None:
-            trim_search.stop_pattern(*early)
+            trim_search.stop_process(*early)
 
 
 if __name__ == "__main__":

@@ -176,10 +176,7 @@ def run_searches(folder, monitor, guard=GUARD, states=(0, 1), period_ns=PERIOD_N
         searches = [finish_search(folder / f"search{state}", *started[state], monitor) for state in states]
     finally:
         for process, log in started.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+            stop_process(process, log)
     # A gauge stuck at one value also misses its start state, so this is told and the search still counts.
     for state, search in zip(states, searches):
         if search.start_count != 16 * state:
@@ -253,8 +250,8 @@ def pattern_folder(folder, volts, sequence):
     return folder / f"{sequence}_{round(volts * 1000)}mv"
 
 
-def stop_pattern(process, log):
-    """Kill a pattern run that is still going; one that has ended is left as it is."""
+def stop_process(process, log):
+    """Kill an ngspice run that is still going and close its log; one that has ended is left as it is."""
     if process.poll() is None:
         process.kill()
         process.wait()
@@ -268,7 +265,7 @@ def run_pattern(folder, volts, sequence):
     try:
         return finish_pattern(run_folder, volts, sequence, process, log)
     finally:
-        stop_pattern(process, log)
+        stop_process(process, log)
 
 
 def print_figures(searches, guard=GUARD):

@@ -37,7 +37,7 @@ class Runs:
         monkeypatch.setattr(trim_search, "macro_monitor", lambda: None)
         monkeypatch.setattr(trim_search, "start_pattern", self.start)
         monkeypatch.setattr(trim_search, "finish_pattern", self.finish)
-        monkeypatch.setattr(trim_search, "stop_pattern", self.stop)
+        monkeypatch.setattr(trim_search, "stop_process", self.stop)
         monkeypatch.setattr(trim_search, "run_pattern", self.run)
 
     def start(self, folder, volts, sequence):

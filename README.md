@@ -50,8 +50,10 @@ only); the periphery is on the schematic with estimated wire loads. The core
 configuration ended in SIGNOFF PASS. The macro configuration ended in
 **SIGNOFF OPEN**: 39 of its 40 rows were met, and the one missed,
 trim_step_over_span, is on the pending list. Every figure is the one of the
-run of 953c6bb before it to within 0.4%. After a3058ed only the documents and
-the pending list changed.
+run of 953c6bb before it to within 0.4%. After a3058ed the documents and the
+pending list changed, and the trim bench and search took one shared helper to
+stop an ngspice run, with no change in behaviour; pytest passes there, and no
+whole CI run was made on it.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

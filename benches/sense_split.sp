@@ -38,8 +38,8 @@ xdecoder AQ0 AQ1 AQ2 AQ3 WLEN RST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 W
 
 * Replica column and one data column, schematic cells with the wire that the extracted core gives its lines
 xreplica RWL RBL vdd vss mt_replicacolumn
-crbl RBL vss 2.3f
-crwl RWL vss 0.4f
+crbl RBL vss 17.6f
+crwl RWL vss 2.6f
 
 xcolumn WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB vdd vss mt_column
 cbl BL vss 17.5f

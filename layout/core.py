@@ -3,8 +3,8 @@ import sys
 
 import klayout.db as db
 
-# replica bitline cut: cells on RBL, the replica cell included
-REPLICA_CELLS = 2
+# active replica cells, rows 0 up, on a replica bitline that runs the whole column
+REPLICA_ACTIVE = 3
 
 ROWS = 16
 DATA_COLUMNS = 16
@@ -40,6 +40,7 @@ LEFT_END = 1.6
 RIGHT_END = 1.2
 SPACER = 0.2
 INSET = 0.3         # tap ends inside the outer well edge (NW.e)
+X_RWL = 0.5         # replica word line strap, clear of the replica column's outer shield
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -133,7 +134,7 @@ def draw_replicaoff(bitcell):
     return cell
 
 
-def draw_end(name, width, outer_left, word_line):
+def draw_end(name, width, outer_left, word_line, via=False):
     """Row end: tap contacts and, where asked, the word line contact."""
     cell = layout.create_cell(name)
     x1, x2 = (-width, 0) if outer_left else (0, width)
@@ -145,6 +146,9 @@ def draw_end(name, width, outer_left, word_line):
         square(cell, GATPOLY, side * 0.25, Y_WL, 0.30)
         square(cell, CONT, side * 0.25, Y_WL, 0.16)
         box(cell, METAL1, min(side * 0.12, side * 0.75), Y_WL - 0.1, max(side * 0.12, side * 0.75), Y_WL + 0.1)
+    if via:
+        square(cell, METAL1, side * X_RWL, Y_WL, 0.31)
+        square(cell, VIA1, side * X_RWL, Y_WL, 0.19)
     return cell
 
 
@@ -175,7 +179,7 @@ def main():
     replicaoff = draw_replicaoff(bitcell)
     left_end = draw_end("mt_rowend_wl", LEFT_END, True, True)
     right_end = draw_end("mt_rowend", RIGHT_END, False, False)
-    right_end_rwl = draw_end("mt_rowend_rwl", RIGHT_END, False, True)
+    right_end_rwl = draw_end("mt_rowend_rwl", RIGHT_END, False, True, via=True)
     spacer = draw_spacer()
     top = layout.create_cell("maetrim_core")
 
@@ -188,14 +192,14 @@ def main():
     for row in range(ROWS):
         placed = [(bitcell, column * WIDTH) for column in range(DATA_COLUMNS + 1)]
         placed += [(spacer, x_dummy + WIDTH), (left_end, 0)]
-        placed += [(replicacell if row == 0 else replicaoff, x_replica)]
-        placed += [(right_end_rwl if row == 0 else right_end, x_right)]
+        active = row < REPLICA_ACTIVE
+        placed += [(replicacell if active else replicaoff, x_replica)]
+        placed += [(right_end_rwl if active else right_end, x_right)]
         for cell, x in placed:
             top.insert(db.DCellInstArray(cell.cell_index(), row_place(row, x)))
 
         y_word = (row + 1) * HEIGHT - Y_WL if row % 2 else row * HEIGHT + Y_WL
         top.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText(f"WL{row}", -0.5, y_word))
-    top.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText("RWL", x_right + 0.5, Y_WL))
 
     # The dummy cell is symmetric, so LVS can't name its storage nodes. Labels give them the names
     # of the schematic's data cells, which the benches seed with start charge.
@@ -222,12 +226,14 @@ def main():
     column_line(top, x_dummy + X_Q, bottom, line_top, "", vdd_rails)
     column_line(top, x_dummy + mirror(X_Q), bottom, line_top, "", vdd_rails)
 
-    # replica column: RBL up to the cut, the rest of that bitline tied to the rail
-    assert 1 <= REPLICA_CELLS <= ROWS - 2
-    cut = REPLICA_CELLS * HEIGHT
-    column_line(top, x_replica + X_Q, bottom, cut - 0.2, "RBL", [])
-    column_line(top, x_replica + X_Q, cut + 0.2, line_top, "", [y for y in vdd_rails if y > cut + 0.2])
+    # replica column: RBL over every row, its other bitline tied to the rail
+    column_line(top, x_replica + X_Q, bottom, line_top, "RBL", [])
     column_line(top, x_replica + mirror(X_Q), bottom, line_top, "", vdd_rails)
+
+    # replica word line strap over the active rows' contacts
+    assert 1 <= REPLICA_ACTIVE <= ROWS
+    y_last = (REPLICA_ACTIVE * HEIGHT - Y_WL) if REPLICA_ACTIVE % 2 == 0 else (REPLICA_ACTIVE - 1) * HEIGHT + Y_WL
+    column_line(top, x_right + X_RWL, Y_WL - 0.155, y_last + 0.155, "RWL", [])
 
     # the replica column gets the same shields, so that RBL has a data bitline's capacitance per cell
     for x in (x_replica, x_replica + WIDTH):

@@ -187,10 +187,21 @@ def split_mv(session, vdd, start_ns):
     return 1e3 * (bl - blb)
 
 
+def read_margin_mv(offset, split):
+    """Split at SAE less the offset that works against the read, both as INP (BL) minus INN (BLB).
+
+    A read of 1 (BL above BLB) needs the input above a positive offset, a read of 0 below a negative one.
+    """
+    if not all(math.isfinite(value) for value in (offset, split)) or split == 0:
+        raise MeasurementError(f"no read to judge: split {split} mV, offset {offset} mV")
+    return abs(split) - math.copysign(1.0, split) * offset
+
+
 def figures(offset, split):
     if split <= 0:
         raise MeasurementError(f"bitline split {split:.2f} mV is not positive")
-    return {"offset_mv": offset, "split_mv": split, "offset_per_split": offset / split}
+    return {"offset_mv": offset, "split_mv": split, "offset_per_split": offset / split,
+            "read_margin_mv": read_margin_mv(offset, split)}
 
 
 def print_figures(values, stream=None):

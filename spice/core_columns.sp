@@ -40,25 +40,24 @@ x14 WL14 VDD VSS mt_dummycell
 x15 WL15 VDD VSS mt_dummycell
 .ends mt_dummycolumn
 
-* Replica column: the bitline is cut after two cells. With the trip gate and the precharge on it, C_RBL
-* is then about a sixth of C_BL, and RBL trips near a 100 mV split.
+* Replica column: three active cells on a bitline over all sixteen rows, so that the replica's share of the
+* split's spread falls by the square root of three. Four cells on the same line fired SAE earlier and left a
+* smaller split with a wider spread relative to it at ss.
 .subckt mt_replicacolumn RWL RBL VDD VSS
 x0 RWL RBL VDD VSS mt_replicacell
-x1 RBL VDD VSS mt_replicaoff
-
-* beyond the cut, held off on a bitline tied to the rail
-x2 VDD VDD VSS mt_replicaoff
-x3 VDD VDD VSS mt_replicaoff
-x4 VDD VDD VSS mt_replicaoff
-x5 VDD VDD VSS mt_replicaoff
-x6 VDD VDD VSS mt_replicaoff
-x7 VDD VDD VSS mt_replicaoff
-x8 VDD VDD VSS mt_replicaoff
-x9 VDD VDD VSS mt_replicaoff
-x10 VDD VDD VSS mt_replicaoff
-x11 VDD VDD VSS mt_replicaoff
-x12 VDD VDD VSS mt_replicaoff
-x13 VDD VDD VSS mt_replicaoff
-x14 VDD VDD VSS mt_replicaoff
-x15 VDD VDD VSS mt_replicaoff
+x1 RWL RBL VDD VSS mt_replicacell
+x2 RWL RBL VDD VSS mt_replicacell
+x3 RBL VDD VSS mt_replicaoff
+x4 RBL VDD VSS mt_replicaoff
+x5 RBL VDD VSS mt_replicaoff
+x6 RBL VDD VSS mt_replicaoff
+x7 RBL VDD VSS mt_replicaoff
+x8 RBL VDD VSS mt_replicaoff
+x9 RBL VDD VSS mt_replicaoff
+x10 RBL VDD VSS mt_replicaoff
+x11 RBL VDD VSS mt_replicaoff
+x12 RBL VDD VSS mt_replicaoff
+x13 RBL VDD VSS mt_replicaoff
+x14 RBL VDD VSS mt_replicaoff
+x15 RBL VDD VSS mt_replicaoff
 .ends mt_replicacolumn

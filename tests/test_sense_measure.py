@@ -266,9 +266,30 @@ def test_split_sign_and_unit():
 
 def test_figures_ratio():
     values = sense_measure.figures(-6.0, 120.0)
-    assert values == {"offset_mv": -6.0, "split_mv": 120.0, "offset_per_split": pytest.approx(-0.05)}
+    assert values == {"offset_mv": -6.0, "split_mv": 120.0, "offset_per_split": pytest.approx(-0.05),
+                      "read_margin_mv": pytest.approx(126.0)}
     with pytest.raises(sense_measure.MeasurementError):
         sense_measure.figures(5.0, -120.0)
+
+
+@pytest.mark.parametrize("offset, split, margin", [
+    (20.0, 300.0, 280.0),      # read of 1 against a positive offset
+    (-20.0, 300.0, 320.0),     # read of 1 helped by a negative one
+    (20.0, -300.0, 320.0),     # read of 0 helped by a positive one
+    (-20.0, -300.0, 280.0),    # read of 0 against a negative one
+])
+def test_read_margin_both_signs(offset, split, margin):
+    assert sense_measure.read_margin_mv(offset, split) == pytest.approx(margin)
+
+
+def test_read_margin_can_go_negative():
+    assert sense_measure.read_margin_mv(90.0, 60.0) == pytest.approx(-30.0)
+
+
+@pytest.mark.parametrize("offset, split", [(5.0, 0.0), (float("nan"), 300.0), (5.0, float("inf"))])
+def test_read_margin_garbled_raises(offset, split):
+    with pytest.raises(sense_measure.MeasurementError):
+        sense_measure.read_margin_mv(offset, split)
 
 
 def test_print_figures(capsys):

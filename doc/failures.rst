@@ -784,6 +784,42 @@ and word line take 100 to 150 ps after RBL crosses half the supply. A ff
 sense sample then lost its offset outside the bisection range of 60 mV, so
 the range is now 150 mV, half the smallest split.
 
+Split spread from one replica cell
+----------------------------------
+
+One replica cell on a replica bitline cut after two rows set the time of
+SAE, and its mismatch is one draw for all sixteen bits. The sense rows
+divided each sample's offset by that sample's own split, so they never saw
+the split move. The project row read_margin takes, on each sample, the split
+at SAE less the offset that works against the read (the deck reads a 1, so
+a positive offset counts against it), and holds its sigma over its mean to
+1/6. On the sense bench's fixed 20 seeds it read, with the one cell, 0.144,
+0.188, 0.127, 0.166 and 0.132 at tt, ss, ff, sf and fs, and 0.217, 0.184,
+0.223 and 0.210 at 0.90 V at tt, ff, sf and fs. At ss the split was 308 mV
+with a sigma of 64.5 mV.
+
+Attempts, all on the same seeds with the replica line's extracted wire:
+
+1. Four active cells on a replica bitline over all sixteen rows (ss only).
+   SAE fired earlier, the split fell to 281 mV with a sigma of 50.7 mV, and
+   the row read 0.153.
+2. Three active cells on the same line. The split rose to 367 mV at ss with
+   a sigma of 56.2 mV, and the row read 0.112, 0.137, 0.105, 0.127 and 0.103
+   at the five corners and 0.158, 0.142, 0.164 and 0.152 at 0.90 V, all
+   under 1/6. This is the design now. The line's 17.6 fF and the replica
+   word line's 2.6 fF come from the extracted core. Read energy rose from
+   2.44 to 2.49 pJ at tt, access at ss, 85 C from 2.83 to 2.87 ns, and the
+   largest split on the nominal runs from 344 to 382 mV at fs.
+
+The margin at 0.90 V is thin. On the fixed seeds the offsets and the splits
+happen to correlate (0.43), which favours the read of 1 that the deck makes.
+Another draw of 20 samples at tt (``--seed 1000``) correlated by -0.08 and
+read 0.150 at 1.20 V and 0.183 at 0.90 V. Most of what remains is the read
+cell's own current spread, which more replica cells do not reach. Taking
+the spread with one and with three cells as the cell's share plus the
+replica's share over the count puts the cell's share near 0.13 of the split
+at tt, 0.90 V.
+
 Decoder copy ahead of the predecode line
 ----------------------------------------
 

@@ -30,17 +30,18 @@ class Lock:
 
 # A clock period for each corner at which the macro's read path fails between two codes above the 0.90 V floor,
 # with no padding, so that a search there ends above the floor where the read path limits. Each was found with
-# one search from start state 0 on the monitor alone, and the access times are the model bench's fits.
+# one search from start state 0 on the monitor alone, and the access times are the model bench's fits with three
+# replica cells.
 LOCKS = {
-    # access 2.88 ns at 0.97 V, 3.35 ns at 0.92 V
+    # access 2.92 ns at 0.97 V, 3.40 ns at 0.92 V
     "tt": Lock(3.0, 0, 7),
-    # access 3.35 ns at 1.02 V, 3.96 ns at 0.97 V
+    # access 3.40 ns at 1.02 V, 4.02 ns at 0.97 V
     "ss": Lock(3.5, 0, 6),
-    # access 2.16 ns at 0.97 V, 2.42 ns at 0.92 V
+    # access 2.19 ns at 0.97 V, 2.45 ns at 0.92 V
     "ff": Lock(2.2, 0, 7),
-    # access 2.95 ns at 0.97 V, 3.49 ns at 0.92 V
+    # access 2.99 ns at 0.97 V, 3.53 ns at 0.92 V
     "sf": Lock(3.3, 0, 7),
-    # access 2.55 ns at 1.02 V, 2.86 ns at 0.97 V
+    # access 2.58 ns at 1.02 V, 2.90 ns at 0.97 V
     "fs": Lock(2.6, 0, 6),
 }
 

@@ -194,6 +194,8 @@ def stop_time(seq):
 # Charge left on one node of each storage pair at power-up, in volts
 POWER_UP_KICK = 0.2
 POWER_UP_SEED = 1
+# padding units in each segment of the monitor's padding line
+PAD_SEGMENT_UNITS = (1, 2, 4, 8)
 
 
 def cell_node(column, row, side, extracted=True):
@@ -203,7 +205,7 @@ def cell_node(column, row, side, extracted=True):
 
 
 def power_up_state(seed=POWER_UP_SEED, extracted=True):
-    """Initial charge on the storage nodes, one random side of each pair.
+    """Initial charge on the storage nodes, one random side of each pair, and the padding line at rest.
 
     Real cells settle at power-up by their own mismatch; the schematic cells are
     identical and start together from 0 V, so without this they hang near the
@@ -225,6 +227,13 @@ def power_up_state(seed=POWER_UP_SEED, extracted=True):
     for first, second in pairs:
         high, low = (first, second) if draw.random() < 0.5 else (second, first)
         lines.append(f".ic v({high})={POWER_UP_KICK} v({low})=0")
+
+    # The padding units start as a chain at rest, each inner node high and each output low. From 0 V every node
+    # of the line sat near half the supply for 2 ns after the wake and then snapped at once, which stalled ss.
+    for segment, units in enumerate(PAD_SEGMENT_UNITS):
+        for unit in range(1, units + 1):
+            output = f"{monitor}.leave{segment}" if unit == units else f"{monitor}.unit{segment}_{unit}"
+            lines.append(f".ic v({monitor}.xpadunit{segment}_{unit}.x)={POWER_UP_KICK} v({output})=0")
     return lines
 
 

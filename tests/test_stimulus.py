@@ -90,7 +90,10 @@ def test_control_text_quits_when_a_segment_ends_short():
 
 def test_power_up_state_seeds_the_monitor_and_keeps_the_array_draws():
     lines = stimulus.power_up_state()
-    assert len(lines) == 16 * 16 + 16 + 16 + 16 + 1
+    assert len(lines) == 16 * 16 + 16 + 16 + 16 + 1 + 15
+    # the padding line starts at rest: every unit's inner node high and its output low
+    assert ".ic v(xdut.xmonitor.xpadunit3_8.x)=0.2 v(xdut.xmonitor.leave3)=0" in lines
+    assert ".ic v(xdut.xmonitor.xpadunit2_1.x)=0.2 v(xdut.xmonitor.unit2_1)=0" in lines
     assert sum("xdut.xmonitor.xwordload" in line for line in lines) == 16
     assert any("xdut.xmonitor.xoutput.qb" in line for line in lines)
     # each pair has one side at the kick and the other at 0

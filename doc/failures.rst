@@ -820,6 +820,21 @@ the spread with one and with three cells as the cell's share plus the
 replica's share over the count puts the cell's share near 0.13 of the split
 at tt, 0.90 V.
 
+Padding line stalled the wake at ss
+-----------------------------------
+
+With three replica cells the pattern run at ss stopped with "timestep too
+small" at node vddboard at 28.5 ns, in the first wake. The run before the
+change had gone through, and nothing in the monitor had changed. Every node
+of the padding line sat near half the supply for about 2 ns after VDDP was
+up and then snapped to its level at once. The units start from 0 V with
+the same devices, so the line hung near its metastable point, like the
+array cells before they had a start charge. Gear at reltol 3e-5 through the
+first wake went through, but it took 7,400 iterations to 60 ns in place of
+5,000, about 80 CPU-seconds a run. Fix: the decks start each padding unit
+with its inner node at 0.2 V and its output at 0 V, a line at rest. The
+run at ss then reached 60 ns in 5,100 iterations.
+
 Decoder copy ahead of the predecode line
 ----------------------------------------
 

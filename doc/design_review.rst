@@ -300,3 +300,47 @@ ran the netlists on decks and sequences of its own.
        3e5b2e1. The 75-minute bar is met; the CPU aim is not (cpu_aim in
        signoff/pending).
 
+
+Fourth review
+-------------
+
+The fourth review ran the read path with the kit's mismatch on every device
+of the sense path, the replica cell included, compared the delay
+synthesizer with the macro's read path piece by piece at ss, tt and ff, and
+ran the extracted macro's sleep for longer than the pattern bench does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - major
+     - One replica cell set SAE for all sixteen bits. At ss, -20 C the split
+       at SAE spread with a sigma of 53 mV about 311 mV over 20 samples,
+       and with the offset's 24.7 mV the read held 4.8 of its sigmas, not
+       six. sense_margin divides each sample's offset by its own split, so
+       it never saw the split move.
+     - Rows read_margin and read_margin_trimmed hold the sigma over the
+       mean of the split less the offset against the read to 1/6. The
+       replica column now has three active cells on a bitline over all
+       sixteen rows, strapped by a replica word line in the core's layout.
+       Four cells left a smaller split and a wider relative spread.
+     - sense bench, rows read_margin (every corner) and read_margin_trimmed
+       (0.90 V); core DRC and LVS, with fault_layout (the replica word line
+       strap one row short); doc/failures.rst, Split spread from one
+       replica cell.
+   * - F2
+     - major
+     - The synthesizer ran at 0.71 to 0.74 of the read path's delay. It
+       lacks the enable path (about -795 ps at ss, 1.08 V), the clock entry
+       and CLKI's insertion, and the read-0 side of the latch, while its
+       trip, SAE load and fixed split make it slower in other places. PAD
+       carries the difference, and the ratio falls as the supply falls.
+     - Open. The synthesizer still copies the read path as it was before
+       the retime, and PAD is set for it.
+     - synthesizer_copy in signoff/pending.

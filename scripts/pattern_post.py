@@ -15,6 +15,10 @@ LOW = 0.3
 VDDP_COLLAPSED_V = 0.1
 VDDA_SETTLED_V = 0.020
 CHECK_BEFORE_WAKE = 0.1
+# The sleep current is averaged over the last cycles of the final sleep, and again over as many cycles that end
+# earlier, so that the drift between the two shows whether it has settled.
+SLEEP_WINDOW_CYCLES = 10
+SLEEP_DRIFT_CYCLES = 40
 
 
 def q_name(bit):
@@ -57,11 +61,30 @@ def stopped_sleep(seq):
     return [k for k, c in enumerate(seq) if k > stimulus.first_awake(seq) and c.sleep and not c.clock]
 
 
-def leakage_window(seq, period):
-    stopped = stopped_sleep(seq)
-    if len(stopped) < 2:
-        raise ValueError("the sequence has no clock-stopped sleep window")
-    return stimulus.edge_time(stopped[1], period), stimulus.edge_time(stopped[-1] + 1, period)
+def final_sleep(seq):
+    """The clock-stopped sleep cycles that end the sequence."""
+    first = len(seq)
+    while first > 0 and seq[first - 1].sleep and not seq[first - 1].clock:
+        first -= 1
+    # the power-up sleep is not one
+    return list(range(first, len(seq))) if any(not c.sleep for c in seq[:first]) else []
+
+
+def leakage_windows(seq, period):
+    """(start, stop) of the settled window at the end of the final sleep, then of the earlier one."""
+    cycles = final_sleep(seq)
+    if len(cycles) < SLEEP_WINDOW_CYCLES + SLEEP_DRIFT_CYCLES + 1:
+        raise ValueError(f"the sequence does not end in a clock-stopped sleep of more than "
+                         f"{SLEEP_WINDOW_CYCLES + SLEEP_DRIFT_CYCLES} cycles")
+    end = stimulus.edge_time(cycles[-1] + 1, period)
+    settled = (end - SLEEP_WINDOW_CYCLES * period, end)
+    earlier = (settled[0] - SLEEP_DRIFT_CYCLES * period, settled[1] - SLEEP_DRIFT_CYCLES * period)
+    return settled, earlier
+
+
+def sleep_current(waves, start, stop):
+    """Mean current into the macro from VDD and VRET; the ammeters read positive into the macro."""
+    return waves.mean("i(vidd)", start, stop) + waves.mean("i(viret)", start, stop)
 
 
 def settle_time(waves, expected, start, stop, vdd):
@@ -117,10 +140,14 @@ def measure(waves, seq):
 
     figures["retention_errors"] = errors["retention"]
 
-    start, stop = leakage_window(seq, period)
-    # the ammeters read positive for current into the macro
-    current = waves.mean("i(vidd)", start, stop) + waves.mean("i(viret)", start, stop)
+    settled, earlier = leakage_windows(seq, period)
+    current = sleep_current(waves, *settled)
+    earlier_current = sleep_current(waves, *earlier)
+    if current <= 0:
+        raise ValueError(f"sleep current {current:g} A is not into the macro")
     figures["sleep_ua"] = current * 1e6
+    figures["sleep_earlier_ua"] = earlier_current * 1e6
+    figures["sleep_drift_pct"] = (current - earlier_current) / current * 100
 
     # the supply stays at or above the trimmed one here, so the gauge must read at least the guard
     trim_cycles = [k for k, c in enumerate(seq) if c.phase == "trim"]

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 import pattern_post
@@ -48,7 +50,7 @@ def synthetic_run(path, flip=None, late_bit=None, vdda_sleep=0.7, vddp_sleep=0.0
         q = [VDD * ((current >> b) & 1) for b in range(16)]
         g = [VDD * ((gauge >> b) & 1) for b in range(16)]
         rows.append([t] + q + [vddp_sleep if asleep else VDD, vdda_sleep if asleep else VDD, 0.7,
-                               idd, iret, 10.0, VDD] + g)
+                               idd(t) if callable(idd) else idd, iret, 10.0, VDD] + g)
     with open(path, "w") as handle:
         handle.write(" ".join(["time"] + COLUMNS) + "\n")
         for row in rows:
@@ -121,6 +123,56 @@ def test_sleep_current_sign_and_sum(tmp_path):
     path = tmp_path / "pattern.dat"
     synthetic_run(path, idd=3e-6, iret=0.25e-6)
     assert measure(path)["sleep_ua"] == pytest.approx(3.25, rel=1e-3)
+
+
+def test_sleep_current_is_read_where_it_has_settled(tmp_path):
+    # VDD current rising to 1 uA with a 200 ns time constant from the start of the final sleep
+    seq = stimulus.pattern_sequence()
+    start = stimulus.edge_time(pattern_post.final_sleep(seq)[0], PERIOD)
+    tau = 200e-9
+
+    def idd(t):
+        return 1e-6 * (1 - 0.2 * math.exp(-(t - start) / tau)) if t > start else 0.8e-6
+
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path, idd=idd, iret=0.25e-6)
+    figures = measure(path)
+    end = stimulus.stop_time(seq) * PERIOD
+
+    def mean(stop):
+        first = stop - pattern_post.SLEEP_WINDOW_CYCLES * PERIOD
+        decay = 0.2 * tau * (math.exp(-(first - start) / tau) - math.exp(-(stop - start) / tau))
+        return 1.25 - decay / (stop - first)
+
+    settled = mean(end)
+    earlier = mean(end - pattern_post.SLEEP_DRIFT_CYCLES * PERIOD)
+    assert figures["sleep_ua"] == pytest.approx(settled, rel=2e-4)
+    assert figures["sleep_earlier_ua"] == pytest.approx(earlier, rel=2e-4)
+    assert figures["sleep_drift_pct"] == pytest.approx((settled - earlier) / settled * 100, rel=1e-2)
+    assert 0.5 < figures["sleep_drift_pct"] < 1.5
+
+
+def test_run_cut_short_in_the_final_sleep_fails(tmp_path):
+    path = tmp_path / "pattern.dat"
+    synthetic_run(path)
+    seq = stimulus.pattern_sequence()
+    cut = stimulus.edge_time(pattern_post.final_sleep(seq)[-5], PERIOD)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < cut]) + "\n")
+    with pytest.raises(WaveformError):
+        measure(path)
+    assert pattern_post.main([str(tmp_path)]) == 1
+
+
+def test_sequence_without_a_long_final_sleep_has_no_sleep_current(tmp_path):
+    seq = stimulus.pattern_sequence()
+    final = pattern_post.final_sleep(seq)
+    short = seq[:final[0] + pattern_post.SLEEP_WINDOW_CYCLES + pattern_post.SLEEP_DRIFT_CYCLES]
+    with pytest.raises(ValueError):
+        pattern_post.leakage_windows(short, PERIOD)
+    with pytest.raises(ValueError):
+        pattern_post.leakage_windows(seq[:final[0]], PERIOD)
+    assert pattern_post.final_sleep(stimulus.power_up()) == []
 
 
 def test_missing_file_fails(tmp_path):

@@ -54,7 +54,8 @@ def test_control_text_switches_in_order():
                          ".csparam solver_switch3={54*period_ns*1e-9}", ".csparam solver_switch4={66*period_ns*1e-9}",
                          ".csparam solver_switch5={82*period_ns*1e-9}"]
     body = lines[lines.index(".control"):]
-    assert body.count("run") == 1 and body.count("resume") == 5
+    # five solver switches, the quiet end and the end of the run
+    assert body.count("run") == 1 and body.count("resume") == 6
     assert [line.strip() for line in body if line.strip().startswith("option")] == [
         "option method=gear reltol=0.0001", "option method=trap reltol=0.0001", "option method=trap reltol=0.0003",
         "option method=gear reltol=0.0001", "option method=trap reltol=0.0001", "option method=trap reltol=0.0003",
@@ -118,8 +119,9 @@ def test_pattern_holds_the_pins_high_through_the_sleep_window():
         levels = stimulus.signal_levels(seq, name)
         assert all(levels[k] == 1 for k in window), name
     # low again for the cycle before the wake, and CE low throughout the sleep
-    last_sleep = max(k for k, c in enumerate(seq) if c.sleep)
-    assert stimulus.signal_levels(seq, "D5")[last_sleep] == 0
+    wake = next(k for k in range(1, len(seq)) if seq[k - 1].sleep and not seq[k].sleep and k > 2)
+    assert stimulus.signal_levels(seq, "D5")[wake - 1] == 0
+    assert all(stimulus.signal_levels(seq, "D5")[k] == 1 for k in pattern_post.final_sleep(seq))
     assert not any(c.ce for c in seq if c.sleep)
     # no read is expected in the sleep cycles
     assert all(not seq[k].sleep for k, *_ in stimulus.expected_reads(seq))
@@ -161,13 +163,47 @@ def test_transient_stops_at_the_idle_edge_after_the_last_access():
         assert f"solver_switch{len(stimulus.solver_switches(seq, bench))}=" not in text
 
 
-def test_pattern_stops_at_the_idle_edge_after_the_gauge_is_read():
+def test_pattern_ends_in_a_clock_stopped_sleep_after_the_gauge_is_read():
     seq = stimulus.pattern_sequence()
-    assert seq[-2].trim and not seq[-1].trim
-    assert f".param stop_cycles={len(seq)}" in stimulus.include_text("pattern")
-    # the GAUGE pins are read in the monitor's last cycle, before the edge where the run stops
+    final = pattern_post.final_sleep(seq)
+    assert len(final) == stimulus.SETTLED_SLEEP_CYCLES and final[-1] == len(seq) - 1
+    monitor = max(k for k, c in enumerate(seq) if c.phase == "trim")
+    assert final[0] == monitor + 2
+    assert f".param stop_cycles={len(seq) + 1}" in stimulus.include_text("pattern")
+    # SLEEP rises after the GAUGE pins are read in the monitor's last cycle
     period = 10e-9
-    assert pattern_post.sample_time(len(seq) - 2, period) < stimulus.stop_time(seq[:-1]) * period
+    rise = stimulus.edge_time(final[0], period) + stimulus.change_phase("SLEEP") * period
+    assert pattern_post.sample_time(monitor, period) < rise
+
+
+def test_quiet_end_lifts_the_ceiling_in_the_pattern_alone():
+    seq = stimulus.pattern_sequence()
+    assert stimulus.quiet_start(seq) == len(seq) - stimulus.SETTLED_SLEEP_CYCLES + stimulus.QUIET_AFTER + 1
+    assert stimulus.transient_step(seq) == ("1n", "0")
+    lines = stimulus.control_text("pattern", seq)
+    assert ".csparam quiet_start={92*period_ns*1e-9}" in lines
+    body = lines[lines.index(".control"):]
+    quiet = body.index("stop when time > $&quiet_start")
+    assert body.index("stop when time > $&solver_switch5") < quiet < body.index("set nostepsizelimit")
+    assert body.index("set nostepsizelimit") + 1 == body.index(
+        "alter @vclock[pulse] = [ 0 $&clock_high $&clock_hold 50p 50p $&clock_width $&clock_period ]")
+    assert ".param tran_step=1n tran_ceiling=0" in stimulus.include_text("pattern")
+    for bench in ("function", "checkerboard", "access", "energy"):
+        other = stimulus.SEQUENCES[bench]()
+        assert stimulus.quiet_start(other) is None, bench
+        assert ".param tran_step=100p tran_ceiling=1n" in stimulus.include_text(bench)
+        assert "nostepsizelimit" not in "".join(stimulus.control_text(bench, other))
+
+
+def test_short_or_clocked_final_sleep_is_not_quiet():
+    awake = stimulus.power_up() + stimulus.wake_then()
+    assert stimulus.quiet_start(awake + stimulus.idle(stimulus.QUIET_AFTER, sleep=1, clock=0)) is None
+    assert stimulus.quiet_start(awake + stimulus.idle(20, sleep=1)) is None
+    assert stimulus.quiet_start(awake + stimulus.idle(20, sleep=1, clock=0)) == len(awake) + stimulus.QUIET_AFTER + 1
+    assert stimulus.quiet_start(stimulus.power_up()) is None
+    # a pin that moves late in the sleep starts the quiet end after it
+    moved = awake + stimulus.idle(20, sleep=1, clock=0) + stimulus.idle(10, sleep=1, clock=0, we=1)
+    assert stimulus.quiet_start(moved) == len(awake) + 20 + stimulus.QUIET_AFTER + 1
 
 
 def test_a_trailing_idle_cycle_stays_after_a_sleep_or_an_idle_cycle():

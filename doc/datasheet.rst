@@ -296,9 +296,9 @@ over its CPU aim, item 19). Each figure says where it comes from:
      - 0
    * - Sleep current, inputs at 1 (extracted)
      - 2 uA
-     - 0.099 uA
-     - 0.035 uA
-     - 1.09 uA
+     - 0.019 uA
+     - 0.0031 uA
+     - 1.20 uA
      - 0.061 uA
      - 0.373 uA
    * - Wake to first correct read (extracted)
@@ -406,6 +406,15 @@ over its CPU aim, item 19). Each figure says where it comes from:
      - 16, 16
      - 10, 9
      - 13, 13
+
+The sleep current at tt, ss and ff comes from ``signoff sim`` runs of the
+pattern bench on 4c5737f, which read it over the last 100 ns of a 1 us
+clock-stopped sleep at the end of the pattern. At ff it has settled there
+(0.07% of drift over the last 400 ns). At tt and ss it is still falling, by
+11% and 47% over those 400 ns, so the figures there bound the settled current
+from above.
+The sf and fs figures are those of 3e5b2e1, read 47 to 77 ns after SLEEP,
+where the current at ff read 1.09 uA before it had settled.
 
 The sense offset is the sigma of the input offset over the sense row's 20
 fixed-seed samples. The offset deck precharges both bitlines to the supply,

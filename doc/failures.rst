@@ -877,3 +877,67 @@ Model bench monitor runs
   slower than the odd ones), fits it with the stage's threshold and exponent,
   and the model takes it off the capture. The refit on the data of a model
   run at tt gave 13 stages at 0.90 V, as the transistors do.
+
+Sleep current read before it settled
+------------------------------------
+
+The pattern bench read the sleep current over the four clock-stopped cycles
+of the sleep before the wake, 47 to 77 ns after SLEEP rose, and gave 1.09 uA
+at ff, 85 C, 1.32 V. The current from VDD was still rising there. A
+sleep-only deck at ff (the ramp, the first wake and 2 us of sleep with A, D,
+WE and TRIM at 1, SLEEP rising at 63 ns) read 1.12 uA from 100 to 200 ns
+after SLEEP, 1.186 uA from 400 to 500 ns and 1.201 uA from 1.2 us on. From
+500 ns it stays within 0.5% of the value at 2 us, and from 900 ns within
+0.2%.
+
+VDDP and VDDA are not the cause: VDDP is at 0.42 mV 240 ns after SLEEP and
+0.37 mV after 1 us, and VDDA sits 1.0 mV under VRET from 40 ns on. The VDD
+current rose by 62 nA from 90 to 940 ns after SLEEP. Ammeters on the supply
+pins of the always-on stages placed 59 nA of it in the input inverters of the
+32 output isolation stages (mt_qiso) of Q and GAUGE, whose inputs come from
+the collapsed periphery. The column latch output QP is pulled below VSS as
+VDDP falls (-68 mV 90 ns after SLEEP, -30 mV at 240 ns, -8 mV at 440 ns,
+-1.5 mV at 640 ns), so it returns to 0 V with a time constant of about
+150 ns. The leakage of each stage's input NMOS, from AB at VDD, rises with it
+from about 0.2 to 2.2 nA. In the seven GAUGE stages whose
+input was high at the sleep edge, the node between the stacked pull-ups is
+discharged to about 0.3 V and recharges through the off PMOS to 1.27 V over
+500 ns, which lowers their current by about 1 nA each. The VRET current
+moves by under 3% while the floating bitlines settle over about 1.5 us.
+
+Fix: the pattern sequence ends in a sleep of 100 clock-stopped cycles after
+the monitor's cycles, with A, D, WE and TRIM at 1, and pattern.sleep_ua is the
+mean over its last 10 cycles, 0.9 to 1.0 us after SLEEP at 100 MHz. The bench
+also prints the mean over the 10 cycles that end 40 cycles earlier
+(sleep_earlier_ua) and the drift between the two (sleep_drift_pct), which the
+project row sleep_settled holds within 1% at ff. The sleep before the wake
+is unchanged, because VDDP is still falling 1 us into a sleep, so
+vddp_sleep_mv, vdda_retention_mv, the retention read and wake_ns stay where
+they were. From the fifth cycle of the final sleep nothing moves, so the deck
+lifts the step ceiling there (``set nostepsizelimit``) and holds the bench
+clock source low with ``alter``. ngspice lifts the ceiling only where the
+.tran line gives none, so the pattern deck takes its 1 ns ceiling from a 1 ns
+print step in place of a 100 ps step and an explicit ceiling. The function
+and checkerboard runs of the trim bench keep the old line.
+
+At ff the bench now reads 1.204 uA, with 1.204 uA 400 ns earlier (a drift of
+0.07%). At tt it reads 0.0185 uA, against 0.099 uA in the old window, and the
+current is still falling there: 0.0206 uA 400 ns earlier, a drift of -11%.
+At both corners every other figure equals the earlier run to the printed
+digit. At ss, -20 C it reads 0.0031 uA, still falling by 47% over the last
+400 ns, with a wake of 40.05 ns and no bit errors. The row sleep_settled is
+judged at ff alone, where sleep_leakage is. The final sleep adds about 480 time points to a run, 433 of them in
+the idle cycle ahead of it and its first four cycles, and 46 in the quiet
+stretch. Beside other simulations
+the ff run took 2,325 in place of 2,292 CPU-seconds, and the tt run 1,979 in
+place of 2,181, so the host's load hides the cost, which the time points put
+at 30 to 50 CPU-seconds.
+
+Tried and dropped:
+
+- The step ceiling lifted in the sleep with the bench clock still running.
+  The gated clock still toggles the kit AND gate every half period, and the
+  sleep-only deck took 6,902 time points over 2 us of sleep (steps of at most
+  2.4 ns) and about 750 CPU-seconds. With the clock source held low the same
+  2 us took 70 time points and 215 Newton iterations, about 7 CPU-seconds,
+  and the sleep current agreed within 0.05%.

@@ -22,8 +22,8 @@ RAMP_CYCLES = 0.5
 # The first access is accepted at the fourth rising edge after SLEEP falls.
 WAKE_EDGES = 4
 # The pattern ends in a clock-stopped sleep this long, in which the sleep current is read once it has settled. At
-# ff, 85 C the current from VDD rises for about 500 ns after SLEEP while floating nodes in the output isolation
-# recover, and is flat to 0.2% from 900 ns.
+# ff, 85 C the current from VDD rises for about 600 ns after SLEEP, while the inputs of the output isolation stages
+# come back from below VSS, and from 900 ns the sleep current stays within 0.2% of its value at 2 us.
 SETTLED_SLEEP_CYCLES = 100
 # Cycles of a final sleep before its step ceiling is lifted, so that VDDP and VDDA collapse under the ceiling
 QUIET_AFTER = 4

@@ -53,14 +53,16 @@ trim_step_over_span, is on the pending list. Every figure is the one of the
 run of 953c6bb before it to within 0.4%. After a3058ed the documents and the
 pending list changed, and the trim bench and search took one shared helper to
 stop an ngspice run, with no change in behaviour; pytest passes there, and no
-whole CI run was made on it.
+whole CI run was made on it. Since then the pattern bench reads the sleep
+current at the end of the run, where it has settled, so sleep_leakage and the
+project row sleep_settled come from bench runs of 4c5737f (below).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: checkerboard and inverse at 100 MHz | 0 bits | 0 | tt | met |
 | function, extracted array | 0 bits | 0 | every corner | met |
 | retention at 0.7 V | 0 bits | 0 | every corner | met |
-| sleep_leakage, inputs at 1 in sleep | 2 uA | 1.09 uA | ff, 85 C | met |
+| sleep_leakage, inputs at 1 in sleep | 2 uA | 1.20 uA | ff, 85 C | met (bench run of 4c5737f) |
 | wake, sleep release to first correct read | 50 ns | 40.0 ns | ss, -20 C | met |
 | access, clock to data, extracted array | 5 ns | 2.83 ns | ss, 85 C (2.81 ns at -20 C) | met |
 | sense_margin, offset sigma over split (floating bitlines) | 0.1666 | 0.121 | ff (20 samples a corner) | met |
@@ -76,12 +78,24 @@ whole CI run was made on it.
 | low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: outside CI, `make lowest` of 30cf306 stopped with "timestep too small" at node vddboard at 1.714 us, in the monitor's cycles at the end of the sequence |
 | trim_near_lowest (stretch) | 50 mV | 100 mV | tt, ss, ff, fs | missed at those four, not measured at sf: outside CI, `make lowest` of 30cf306 read 0 errors 100 mV below the trimmed supply at tt, ss, ff and fs; at sf the checkerboard at 0.80 V stopped with "timestep too small" at node vddboard at 86.8 ns |
 
+sleep_leakage comes from `signoff sim signoff/maetrim.toml pattern --corner ff`
+on 4c5737f (extracted core): 1.204 uA over the last 100 ns of a 1 us
+clock-stopped sleep at the end of the pattern, against 1.204 uA over the
+100 ns that end 400 ns earlier, a drift of 0.07%. Every other figure of that
+run equals the CI run of a3058ed to the printed digit, as at tt, where the
+bench reads 0.0185 uA and the current is still falling (by 11% over those
+400 ns). At ss the same bench gave 0 errors and a wake of 40.05 ns. The CI run read
+1.09 uA 47 to 77 ns after SLEEP, in the sleep before the wake, where the
+current from VDD was still rising (doc/failures.rst, Sleep current read
+before it settled).
+
 The project adds rows of its own:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | vddp_collapsed, VDDP before wake | 100 mV | 0.78 mV | ff | met |
 | vdda_on_vret, VDDA against VRET before wake | 20 mV | 0.95 mV | ff | met |
+| sleep_settled, sleep current drift over the last 400 ns of sleep | -1 to 1% | 0.07% | ff | met (bench run of 4c5737f) |
 | gauge_at_pins | 0 | 0 (16 stages) | every corner | met |
 | wake_release_edges over the SLEEP phase sweep | 3 | 3 | 0.90 and 1.32 V | met |
 | wake_access_margin before the fourth edge | 2 ns | 8.74 ns | ss, 0.90 V | met |
@@ -222,8 +236,10 @@ the datasheet from the folders of the last whole signoff run.
   energy benches), and gear carries the ramp and the power-up sleep at 3e-5
   and the first wake and every later sleep, wake and monitor cycle at 1e-4.
   With a clock slower than 15 ns (the 50 MHz stretch run) the reads and
-  writes keep 1e-4 too. A deck quits with an error where its transient stops
-  short, since ngspice would otherwise start it again from time 0. See
+  writes keep 1e-4 too. The pattern's final sleep runs without a step
+  ceiling from its fifth cycle, with the bench clock source held low. A deck
+  quits with an error where its transient stops short, since ngspice would
+  otherwise start it again from time 0. See
   doc/failures.rst (simulation cost, CI over its time limit, CI over its CPU
   aim).
 - The first access after SLEEP falls is accepted at the fourth rising edge of
@@ -244,8 +260,13 @@ the datasheet from the folders of the last whole signoff run.
   run of 3e5b2e1). With the bitlines held at the supply through 2 kohm, as
   the deck first did, the offset read 1.32 to 1.53 times lower on each ff
   sample. See doc/failures.rst (Offset measured on held bitlines).
-- The sleep current is read with the clock stopped and A, D, WE and TRIM at 1,
-  once VDDP has collapsed below 0.1 V and VDDA has settled within 20 mV of
-  VRET. Every pin enters the powered-off periphery through a gate.
+- The sleep current is read at the end of the pattern, over the last 10
+  cycles of a sleep of 100 cycles with the clock stopped and A, D, WE and TRIM
+  at 1 (0.9 to 1.0 us after SLEEP at 100 MHz). The current from VDD rises for
+  about 600 ns after SLEEP at ff, while the inputs of the always-on output
+  isolation stages come back from below VSS. VDDP and VDDA are judged in the
+  shorter sleep before the wake, where VDDP has collapsed below 0.1 V and VDDA
+  has settled within 20 mV of VRET. Every pin enters the powered-off
+  periphery through a gate.
 - PAD is characterized at ss for a 100 MHz clock and kept in spice/pad.sp with
   the guard count; every bench and script reads it from there.

@@ -344,3 +344,18 @@ ran the extracted macro's sleep for longer than the pattern bench does.
      - Open. The synthesizer still copies the read path as it was before
        the retime, and PAD is set for it.
      - synthesizer_copy in signoff/pending.
+   * - F3
+     - minor
+     - A held-out sleep of the extracted macro at ff, 85 C, 1.32 V drew
+       1.12 uA over the last 100 ns of 320 ns and 1.21 uA, flat to 0.1%,
+       after 1 us, while sleep_leakage read 1.09 uA 47 to 77 ns after
+       SLEEP. The inputs of the always-on output isolation stages come back
+       from below VSS with a time constant of about 150 ns, and their
+       leakage rises as they do.
+     - The pattern ends in a clock-stopped sleep of 100 cycles with A, D,
+       WE and TRIM at 1, and reads the current over its last 10 cycles. The
+       bench also prints the current over the 10 cycles that end 40 earlier
+       and the drift between the two. The step ceiling is lifted and the
+       bench clock held low from the fifth cycle of that sleep.
+     - pattern bench, rows sleep_leakage and sleep_settled (drift within
+       1% at ff); doc/failures.rst, Sleep current read before it settled.

@@ -247,18 +247,17 @@ its code (6 to 7 CPU-minutes a search).
      - 7, 0
      - code 6, 1.02 V
 
-With no padding the monitor locks close to where the read fails (37 to
-350 ps of access margin), so these searches show that the monitor tracks the
+With no padding the monitor locks close to where the read fails (15 to
+310 ps of access margin with three replica cells), so these searches show that the monitor tracks the
 read path at every corner; they are not a production setting. The PAD code
 for 100 MHz is still the one that makes ss lock at 1.02 V.
 
 Figures
 -------
 
-The figures come from the clean-clone CI run of 3e5b2e1 (``signoff run`` of
-signoff/maetrim.toml). There the clock-to-Q, bitline split and WEN figures at
-tt, ff, sf and fs came from the access bench; in CI runs after 953c6bb they
-come from the model bench's whole-macro run, whose two writes and first read
+The figures come from the clean-clone CI run of e2b2fd9 (``signoff run`` of
+signoff/maetrim.toml). The clock-to-Q, bitline split and WEN figures at tt,
+ff, sf and fs come from the model bench's whole-macro run, whose two writes and first read
 pair at the corner's own supply are the access bench's (doc/failures.rst, CI
 over its CPU aim, item 19). Each figure says where it comes from:
 
@@ -297,37 +296,37 @@ over its CPU aim, item 19). Each figure says where it comes from:
    * - Sleep current, inputs at 1 (extracted)
      - 2 uA
      - 0.019 uA
-     - 0.0031 uA
-     - 1.20 uA
-     - 0.061 uA
-     - 0.373 uA
+     - 0.0032 uA
+     - 1.21 uA
+     - 0.0060 uA
+     - 0.21 uA
    * - Wake to first correct read (extracted)
      - 50 ns
      - 38.9 ns
-     - 40.0 ns
+     - 40.1 ns
      - 38.4 ns
      - 39.4 ns
      - 38.7 ns
    * - Clock to Q (extracted)
      - 5 ns at ss
-     - 1.75 ns
-     - 2.81 ns (2.83 ns at 85 C)
-     - 1.25 ns
-     - 2.19 ns
-     - 1.53 ns
+     - 1.77 ns
+     - 2.86 ns (2.87 ns at 85 C)
+     - 1.27 ns
+     - 2.22 ns
+     - 1.56 ns
    * - Bitline split at sense enable (extracted)
      - 500 mV
-     - 323 mV
-     - 291 mV
-     - 333 mV
-     - 284 mV
-     - 344 mV
+     - 354 mV
+     - 330 mV
+     - 368 mV
+     - 313 mV
+     - 382 mV
    * - WEN ahead of the selected word line (extracted)
      - 0 ps
      - 372 ps
-     - 581 ps
+     - 583 ps
      - 269 ps
-     - 427 ps
+     - 426 ps
      - 344 ps
    * - Sense offset sigma, floating bitlines, 20 samples (schematic)
      -
@@ -338,11 +337,11 @@ over its CPU aim, item 19). Each figure says where it comes from:
      - 38.6 mV
    * - Sense offset sigma over split, 20 samples (schematic)
      - 0.1666
-     - 0.102
-     - 0.088
-     - 0.121
+     - 0.086
+     - 0.072
+     - 0.105
+     - 0.080
      - 0.094
-     - 0.113
    * - Sense offset sigma at 0.90 V, 20 samples (schematic)
      -
      - 26.1 mV
@@ -352,11 +351,25 @@ over its CPU aim, item 19). Each figure says where it comes from:
      - 30.3 mV
    * - Sense offset sigma over split at 0.90 V, 20 samples (schematic)
      - 0.1666
-     - 0.115
+     - 0.094
      - not run (trims to 1.02 V)
-     - 0.145
-     - 0.101
-     - 0.138
+     - 0.121
+     - 0.086
+     - 0.107
+   * - Read margin, sigma over mean of split less offset, 20 samples (schematic)
+     - 0.1666
+     - 0.112
+     - 0.137
+     - 0.105
+     - 0.127
+     - 0.103
+   * - Read margin at 0.90 V, 20 samples (schematic)
+     - 0.1666
+     - 0.158
+     - not run (trims to 1.02 V)
+     - 0.142
+     - 0.164
+     - 0.152
    * - Trimmed supply, PAD 7 at 100 MHz (search on the schematic monitor with the controller RTL)
      -
      - 0.90 V
@@ -387,18 +400,18 @@ over its CPU aim, item 19). Each figure says where it comes from:
      - 2.6 ns, 1.02 V
    * - Clock to Q at 0.90, 1.08 or 1.20, and 1.32 V (extracted)
      -
-     - 3.58, 1.75, 1.46 ns
-     - 5.25, 2.81, 1.70 ns
-     - 2.54, 1.75, 1.25 ns
-     - 3.76, 2.19, 1.41 ns
-     - 3.46, 2.24, 1.53 ns
+     - 3.63, 1.77, 1.48 ns
+     - 5.35, 2.85, 1.73 ns
+     - 2.57, 1.77, 1.27 ns
+     - 3.81, 2.22, 1.42 ns
+     - 3.51, 2.27, 1.56 ns
    * - Model access error, largest over those supplies (model)
      - 10%
-     - 0.03%
-     - 0.08%
-     - 0.30%
-     - 0.21%
-     - 0.44%
+     - 0.27%
+     - 0.13%
+     - 0.14%
+     - 0.22%
+     - 0.10%
    * - Model gauge count against the transistors' at 0.90 V (model)
      - 1 stage
      - 13, 13
@@ -407,14 +420,10 @@ over its CPU aim, item 19). Each figure says where it comes from:
      - 10, 9
      - 13, 13
 
-The sleep current at tt, ss and ff comes from ``signoff sim`` runs of the
-pattern bench on 4c5737f, which read it over the last 100 ns of a 1 us
-clock-stopped sleep at the end of the pattern. At ff it has settled there
-(0.07% of drift over the last 400 ns). At tt and ss it is still falling, by
-11% and 47% over those 400 ns, so the figures there bound the settled current
-from above.
-The sf and fs figures are those of 3e5b2e1, read 47 to 77 ns after SLEEP,
-where the current at ff read 1.09 uA before it had settled.
+The sleep current is read over the last 100 ns of a 1 us clock-stopped
+sleep at the end of the pattern. At ff it has settled there (0.04% of drift
+over the last 400 ns). At the other corners it is still falling, by 6 to 47%
+over those 400 ns, so the figures there bound the settled current from above.
 
 The sense offset is the sigma of the input offset over the sense row's 20
 fixed-seed samples. The offset deck precharges both bitlines to the supply,
@@ -425,8 +434,8 @@ supply through 2 kohm, as the deck first did, the lines gave offsets 1.32 to
 held bitlines). At 0.90 V the sense bench runs only at the four corners that
 trim there.
 
-Read energy is 2.44 pJ at tt (extracted, limit 3 pJ): timing 0.64, decoder
-0.09, array 0.01, bitline restore 0.14, write drivers 0.03, sense amplifiers
+Read energy is 2.49 pJ at tt (extracted, limit 3 pJ): timing 0.67, decoder
+0.09, array 0.01, bitline restore 0.13, write drivers 0.06, sense amplifiers
 0.55, latches 0.16, output drivers 0.54 and the rest 0.27 pJ. The trimmed
 supply at ss is code 6, the lowest code at which the gauge still reads 16
 stages; every other corner reads at least the guard at the 0.90 V floor. The

@@ -806,7 +806,7 @@ Attempts, all on the same seeds with the replica line's extracted wire:
 2. Three active cells on the same line. The split rose to 367 mV at ss with
    a sigma of 56.2 mV, and the row read 0.112, 0.137, 0.105, 0.127 and 0.103
    at the five corners and 0.158, 0.142, 0.164 and 0.152 at 0.90 V, all
-   under 1/6. This is the design now. The line's 17.6 fF and the replica
+   under 1/6, as the CI run of e2b2fd9 gave them too. This is the design now. The line's 17.6 fF and the replica
    word line's 2.6 fF come from the extracted core. Read energy rose from
    2.44 to 2.49 pJ at tt, access at ss, 85 C from 2.83 to 2.87 ns, and the
    largest split on the nominal runs from 344 to 382 mV at fs.

@@ -43,33 +43,28 @@ gauge reads fewer stages than a guard count, then steps back up once.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a3058ed (the
+The figures below come from `.ci/run` on a clean clone of commit e2b2fd9 (the
 whole `signoff run` of signoff/core.toml and signoff/maetrim.toml). The core is
 drawn and every macro bench simulates its extracted netlist (capacitance
 only); the periphery is on the schematic with estimated wire loads. The core
 configuration ended in SIGNOFF PASS. The macro configuration ended in
-**SIGNOFF OPEN**: 39 of its 40 rows were met, and the one missed,
-trim_step_over_span, is on the pending list. Every figure is the one of the
-run of 953c6bb before it to within 0.4%. After a3058ed the documents and the
-pending list changed, and the trim bench and search took one shared helper to
-stop an ngspice run, with no change in behaviour; pytest passes there, and no
-whole CI run was made on it. Since then the pattern bench reads the sleep
-current at the end of the run, where it has settled, so sleep_leakage and the
-project row sleep_settled come from bench runs of 4c5737f (below).
+**SIGNOFF OPEN**: 42 of its 43 rows were met, and the one missed,
+trim_step_over_span, is on the pending list. After e2b2fd9 only the
+documents and the pending list changed.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical: checkerboard and inverse at 100 MHz | 0 bits | 0 | tt | met |
 | function, extracted array | 0 bits | 0 | every corner | met |
 | retention at 0.7 V | 0 bits | 0 | every corner | met |
-| sleep_leakage, inputs at 1 in sleep | 2 uA | 1.20 uA | ff, 85 C | met (bench run of 4c5737f) |
+| sleep_leakage, inputs at 1 in sleep, read at the end of a 1 us sleep | 2 uA | 1.21 uA | ff, 85 C | met |
 | wake, sleep release to first correct read | 50 ns | 40.0 ns | ss, -20 C | met |
-| access, clock to data, extracted array | 5 ns | 2.83 ns | ss, 85 C (2.81 ns at -20 C) | met |
-| sense_margin, offset sigma over split (floating bitlines) | 0.1666 | 0.121 | ff (20 samples a corner) | met |
+| access, clock to data, extracted array | 5 ns | 2.87 ns | ss, 85 C (2.86 ns at -20 C) | met |
+| sense_margin, offset sigma over split (floating bitlines) | 0.1666 | 0.105 | ff (20 samples a corner) | met |
 | trim_single_code | 1 | 1 | every corner | met |
 | trim_function at the trimmed supply | 0 bits | 0 | tt, ff, sf, fs at 0.90 V, ss at 1.02 V | met |
-| read_energy, extracted array | 3 pJ | 2.44 pJ | tt | met |
-| model_access, model against the extracted macro | 10% | 0.44% | fs (0.03 to 0.30% elsewhere) | met |
+| read_energy, extracted array | 3 pJ | 2.49 pJ | tt | met |
+| model_access, model against the extracted macro | 10% | 0.27% | tt (0.10 to 0.22% elsewhere) | met |
 | controller_bench, failures over 30 runs around the model | 0 | 0 | logic | met |
 | controller_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | met |
 | flow_routed, route violations | 0 | 0 | stock OpenROAD flow | met |
@@ -78,35 +73,33 @@ project row sleep_settled come from bench runs of 4c5737f (below).
 | low_supply (stretch): 0.9 V, 50 MHz | 0 bits | | ss | not measured: outside CI, `make lowest` of 30cf306 stopped with "timestep too small" at node vddboard at 1.714 us, in the monitor's cycles at the end of the sequence |
 | trim_near_lowest (stretch) | 50 mV | 100 mV | tt, ss, ff, fs | missed at those four, not measured at sf: outside CI, `make lowest` of 30cf306 read 0 errors 100 mV below the trimmed supply at tt, ss, ff and fs; at sf the checkerboard at 0.80 V stopped with "timestep too small" at node vddboard at 86.8 ns |
 
-sleep_leakage comes from `signoff sim signoff/maetrim.toml pattern --corner ff`
-on 4c5737f (extracted core): 1.204 uA over the last 100 ns of a 1 us
-clock-stopped sleep at the end of the pattern, against 1.204 uA over the
-100 ns that end 400 ns earlier, a drift of 0.07%. Every other figure of that
-run equals the CI run of a3058ed to the printed digit, as at tt, where the
-bench reads 0.0185 uA and the current is still falling (by 11% over those
-400 ns). At ss the same bench gave 0 errors and a wake of 40.05 ns. The CI run read
-1.09 uA 47 to 77 ns after SLEEP, in the sleep before the wake, where the
-current from VDD was still rising (doc/failures.rst, Sleep current read
-before it settled).
+sleep_leakage is read over the last 100 ns of a 1 us clock-stopped sleep at
+the end of the pattern: 1.206 uA at ff, against 1.205 uA over the 100 ns that
+end 400 ns earlier. The run of a3058ed read 1.09 uA 47 to 77 ns after SLEEP,
+where the current from VDD was still rising (doc/failures.rst, Sleep current
+read before it settled). At the other corners the current still falls at the
+end of the sleep, so their figures bound it from above.
 
 The project adds rows of its own:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | vddp_collapsed, VDDP before wake | 100 mV | 0.78 mV | ff | met |
-| vdda_on_vret, VDDA against VRET before wake | 20 mV | 0.95 mV | ff | met |
-| sleep_settled, sleep current drift over the last 400 ns of sleep | -1 to 1% | 0.07% | ff | met (bench run of 4c5737f) |
+| vdda_on_vret, VDDA against VRET before wake | 20 mV | 0.96 mV | ff | met |
+| sleep_settled, sleep current drift over the last 400 ns of sleep | -1 to 1% | 0.04% | ff | met |
 | gauge_at_pins | 0 | 0 (16 stages) | every corner | met |
 | wake_release_edges over the SLEEP phase sweep | 3 | 3 | 0.90 and 1.32 V | met |
 | wake_access_margin before the fourth edge | 2 ns | 8.74 ns | ss, 0.90 V | met |
 | wake_vddp_ready at the release | 95% | 99.99% | every corner | met |
-| bitline_split, largest split at SAE | 500 mV | 344 mV | fs | met |
-| bitline_split_ss, at -20 and 85 C | 500 mV | 291 mV | ss, -20 C | met |
+| bitline_split, largest split at SAE | 500 mV | 382 mV | fs | met |
+| bitline_split_ss, at -20 and 85 C | 500 mV | 330 mV | ss, -20 C | met |
 | write_wen_lead, WEN ahead of the word line | 0 ps | 269 ps | ff | met |
-| write_wen_lead_ss, at -20 and 85 C | 0 ps | 581 ps | ss, -20 C | met |
+| write_wen_lead_ss, at -20 and 85 C | 0 ps | 583 ps | ss, -20 C | met |
 | write_wen_release, WEN after the word line falls | 0 ps | 70 ps | ff | met |
 | write_wen_release_ss, at -20 and 85 C | 0 ps | 154 ps | ss, 85 C | met |
-| sense_margin_trimmed, at 0.90 V | 0.1666 | 0.145 | ff (tt, ff, sf, fs) | met |
+| sense_margin_trimmed, at 0.90 V | 0.1666 | 0.121 | ff (tt, ff, sf, fs) | met |
+| read_margin, sigma over mean of the split at SAE less the offset against the read | 0.1666 | 0.137 | ss (20 samples a corner) | met |
+| read_margin_trimmed, at 0.90 V | 0.1666 | 0.164 | sf (tt, ff, sf, fs) | met |
 | monitor_gauge_full, monitor_gauge_bubbles | 16, 0 | 16, 0 | every corner | met |
 | monitor_gauge_full_ss, monitor_gauge_bubbles_ss, the faults' targets | 16, 0 | 16, 0 | ss | met |
 | trim_step_over_span | 1.2 | 1.054 | ff | missed, in signoff/pending |
@@ -116,60 +109,69 @@ The project adds rows of its own:
 | trim_lock_above_floor | 1 | 1 (0.97 or 1.02 V) | every corner | met |
 | model_gauge, model's gauge against the transistors' | 1 stage | 1 | sf, 0.90 V (0 elsewhere) | met |
 | flow_electrical, pins over a slew, capacitance or fanout limit | 0 | 0 | both flow corners | met |
-| core read_split and read_split_floor at 0.90 V (signoff/core.toml) | 50 mV | 144 mV, 113 mV | ss | met; DRC clean, LVS matched, SIGNOFF PASS |
+| core read_split and read_split_floor at 0.90 V (signoff/core.toml) | 50 mV | 168 mV, 131 mV | ss | met; DRC clean, LVS matched, SIGNOFF PASS |
 
-The planted faults were all caught in that run: fault_layout (a replica cut
-one cell late) by LVS of the core, fault_circuit (a gauge latch wired to VSS)
+The planted faults were all caught in that run: fault_layout (the replica
+word line strap one row short) by LVS of the core, fault_circuit (a gauge latch wired to VSS)
 by monitor_gauge_bubbles_ss, fault_circuit_model (a padding unit's foot device
 drawn 1.3 um long) by monitor_gauge_full_ss, and fault_logic (the controller
 judging the first capture after the supply moved) by controller_bench.
-The macro's faults took 154 s after the benches, against 416 s when the
+The macro's faults took 164 s after the benches, against 416 s when the
 monitor faults ran at five corners.
 
 The lock bench searches once at each corner with PAD 0 and a clock period at
 which the macro's read path fails between two codes above the floor (tt
 3.0 ns, ss 3.5 ns, ff 2.2 ns, sf 3.3 ns, fs 2.6 ns). Every search ended on its
-characterized code, 0.97 V at tt, ff and sf and 1.02 V at ss and fs, in 7 to
-8 minutes each on the loaded host. The sense offset sigma on floating bitlines was 31.9, 24.7,
-41.4, 26.5 and 38.6 mV at tt, ss, ff, sf and fs, and 26.1, 33.0, 23.0 and
-30.3 mV at tt, ff, sf and fs at 0.90 V.
+characterized code, 0.97 V at tt, ff and sf and 1.02 V at ss and fs.
 
-The drawn core is 43.3 by 54.4 um (2,357 um2), with 979 fF of wire
-capacitance in all. Extraction gives each bitline about 17.5 fF. The read
-split at SAE is 284 to 344 mV over the corners. Read energy by block at tt:
-timing 0.64, decoder 0.09, array 0.01, bitline restore 0.14, write drivers
-0.03, sense amplifiers 0.55, latches 0.16, output drivers 0.54, and the rest
-0.27 pJ. The datasheet (doc/datasheet.rst) gives every figure at each corner.
+The replica column has three active cells on a replica bitline over all
+sixteen rows, strapped by a replica word line (doc/failures.rst, Split
+spread from one replica cell). The sense bench's 20 fixed-seed samples give
+the split at SAE and the read margin below (read_margin is the sigma over the
+mean of the split less the offset against the read):
 
-That `.ci/run` took **73 minutes (1:12:43) of wall time and 562 CPU-minutes**
-(user and system, /usr/bin/time) on the 8-core 2.45 GHz EPYC host, with the
-host otherwise idle. That is within the 75 minutes that CI must stay within,
-by 2 minutes, and over the aim of 240 CPU-minutes and the ceiling of 400
+| Corner | Supply | Split mean | Split sigma | Offset sigma | Margin mean | Margin sigma | read_margin |
+|---|---|---|---|---|---|---|---|
+| tt | 1.20 V | 390 mV | 48.0 mV | 31.9 mV | 393 mV | 43.9 mV | 0.112 |
+| ss | 1.08 V | 367 mV | 56.2 mV | 24.7 mV | 369 mV | 50.5 mV | 0.137 |
+| ff | 1.32 V | 402 mV | 39.7 mV | 41.4 mV | 406 mV | 42.7 mV | 0.105 |
+| sf | 1.08 V | 351 mV | 50.0 mV | 26.5 mV | 353 mV | 44.9 mV | 0.127 |
+| fs | 1.32 V | 422 mV | 44.9 mV | 38.6 mV | 425 mV | 43.7 mV | 0.103 |
+| tt | 0.90 V | 303 mV | 53.5 mV | 26.1 mV | 305 mV | 48.2 mV | 0.158 |
+| ff | 0.90 V | 290 mV | 44.0 mV | 33.0 mV | 293 mV | 41.7 mV | 0.142 |
+| sf | 0.90 V | 293 mV | 54.0 mV | 23.0 mV | 295 mV | 48.5 mV | 0.164 |
+| fs | 0.90 V | 305 mV | 51.3 mV | 30.3 mV | 308 mV | 46.7 mV | 0.152 |
+
+The two rows read the sense bench's runs and add none. The margin at 0.90 V
+is thin. On the fixed seeds the offsets and splits correlate by 0.43, which
+favours the read of 1 that the deck makes; another draw of 20 samples at tt
+(`signoff sim ... sense --seed 1000`, outside CI) correlated by -0.08 and read
+0.150 at 1.20 V and 0.183 at 0.90 V. With one replica cell the run of a3058ed
+gave 0.127 to 0.188 at the corners' supplies and 0.184 to 0.223 at 0.90 V.
+
+The drawn core is 43.3 by 54.4 um (2,357 um2). Extraction gives each bitline
+and the replica bitline about 17.5 fF, and the replica word line 2.6 fF.
+Read energy by block at tt: timing 0.67, decoder 0.09, array 0.01, bitline
+restore 0.13, write drivers 0.06, sense amplifiers 0.55, latches 0.16, output
+drivers 0.54, and the rest 0.27 pJ, 2.49 pJ in all against 3 pJ. The
+datasheet (doc/datasheet.rst) gives every figure at each corner.
+
+That `.ci/run` took **66 minutes (1:06:23) of wall time and 511 CPU-minutes**
+(30,583 s user and 89 s system, /usr/bin/time) on the 8-core 2.45 GHz EPYC
+host, with the host otherwise idle. That is within the 75 minutes that CI
+must stay within, and over the aim of 240 CPU-minutes and the ceiling of 400
 (cpu_aim in signoff/pending). CI's own limit is 120 minutes. pytest passed
-338 tests. The macro's spec check took 70 minutes and its faults 154 s. Its
-runs start in the order of the rows, locked rows first: the five pattern runs
-took the first 37.5 minutes, the 100 samples of sense_margin were done by 17
-minutes, so the trim bench started at 16 minutes at tt, ss and ff and at 37 at
-sf and fs, and its last run ended at 64 minutes. The lock bench's searches,
-now first among the project rows, ran from 50 to 66 minutes, and the sense
-samples at 0.90 V, last, ended at 70.
+351 tests. The macro's spec check took 64 minutes and its faults 164 s. The
+new rows read_margin and read_margin_trimmed add no run. The pattern's final
+sleep of 1 us adds about 30 to 50 CPU-seconds a pattern run, from the count
+of its time points. The run used 51 CPU-minutes fewer than the one of
+a3058ed; the runs were not profiled to say where that came from.
 
-What this run saves against the one of 953c6bb (doc/failures.rst, CI over its
-CPU aim, seventh round): the sense bench's split deck runs its write cycle
-without a step ceiling (a sample takes about 25 in place of 35 CPU-seconds);
-the project rows bitline_split, write_wen_lead and write_wen_release at tt,
-ff, sf and fs read the model bench's whole-macro run, whose writes and first
-read pair at the corner's supply are the access bench's, so four access runs
-(about 20 CPU-minutes) are gone; the model bench stops the bench clock through
-its power-up sleep; the pattern run stops after the monitor's last cycle; the
-trim bench starts its checkerboard at the 0.90 V floor beside its two
-searches at tt, ff, sf and fs, where they end, so the searches leave the
-longest chain of the run; and the project rows run longest first.
-
-The runs before it: 953c6bb took 83 minutes and 620 CPU-minutes; 3e5b2e1 took
-93 minutes and 632 CPU-minutes; 87407da, the CI of an earlier landing, passed
-in 5,459 s; e38e270 passed in 6,356 s; 34f3af7 took 113 minutes and 657
-CPU-minutes; b4e9114 took 105 minutes and 595 CPU-minutes.
+The runs before it: a3058ed took 73 minutes and 562 CPU-minutes; 953c6bb took
+83 minutes and 620 CPU-minutes; 3e5b2e1 took 93 minutes and 632 CPU-minutes;
+87407da, the CI of an earlier landing, passed in 5,459 s; e38e270 passed in
+6,356 s; 34f3af7 took 113 minutes and 657 CPU-minutes; b4e9114 took 105
+minutes and 595 CPU-minutes.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -246,18 +248,18 @@ the datasheet from the folders of the last whole signoff run.
   CLK, one more than the architecture first gave, because SLEEP can fall inside the
   first synchronizer flop's window. CE must be 0 from before SLEEP rises until
   then.
-- The bitline split at sense enable is 280 to 340 mV, above the 100 to 150 mV
+- The bitline split at sense enable is 310 to 390 mV on the nominal runs, above the 100 to 150 mV
   that the architecture aimed for: a minimum lv access device slews the bitline
   at 1.6 to 2.6 V/ns, and the trip, enable and word line take 100 to 150 ps
   after RBL crosses half the supply. The sense amplifier is sized for that
-  split, which keeps the read energy at 2.4 pJ. Its input offset is found by
+  split, which keeps the read energy at 2.5 pJ. Its input offset is found by
   bisection on floating bitlines, as a read uses them: both are precharged
   and released, one is pulled down by the test split, and SAE rises with
   about 20 fF on each line, so that the amplifier's kickback moves them. Over
   the 20 samples of the sense row the offset sigma is 24.7 mV (ss) to 41.4 mV
   (ff) at each corner's own supply and 23.0 to 33.0 mV at 0.90 V, which gives
-  offset sigma over split of 0.088 to 0.121, and 0.101 to 0.145 at 0.90 V (CI
-  run of 3e5b2e1). With the bitlines held at the supply through 2 kohm, as
+  offset sigma over split of 0.072 to 0.105, and 0.086 to 0.121 at 0.90 V (CI
+  run of e2b2fd9). With the bitlines held at the supply through 2 kohm, as
   the deck first did, the offset read 1.32 to 1.53 times lower on each ff
   sample. See doc/failures.rst (Offset measured on held bitlines).
 - The sleep current is read at the end of the pattern, over the last 10

@@ -166,6 +166,11 @@ def column_line(top, x, y1, y2, label, ties, width=0.2):
         top.shapes(layout.layer(*METAL2_LABEL)).insert(db.DText(label, x, y1 + 0.1))
 
 
+def row_y(row, y):
+    """Height in the core of a point drawn at y in a cell of this row."""
+    return (row + 1) * HEIGHT - y if row % 2 else row * HEIGHT + y
+
+
 def row_place(row, x):
     """Odd rows are mirrored, so that pairs of rows share their rails."""
     if row % 2:
@@ -198,13 +203,13 @@ def main():
         for cell, x in placed:
             top.insert(db.DCellInstArray(cell.cell_index(), row_place(row, x)))
 
-        y_word = (row + 1) * HEIGHT - Y_WL if row % 2 else row * HEIGHT + Y_WL
+        y_word = row_y(row, Y_WL)
         top.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText(f"WL{row}", -0.5, y_word))
 
     # The dummy cell is symmetric, so LVS can't name its storage nodes. Labels give them the names
     # of the schematic's data cells, which the benches seed with start charge.
     for row in range(ROWS):
-        y_node = (row + 1) * HEIGHT - Y_NODE if row % 2 else row * HEIGHT + Y_NODE
+        y_node = row_y(row, Y_NODE)
         for x, node in ((X_Q, "q"), (mirror(X_Q), "qb")):
             top.shapes(layout.layer(*METAL1_LABEL)).insert(db.DText(f"xdummy_x{row}_{node}", x_dummy + x, y_node))
 
@@ -232,8 +237,7 @@ def main():
 
     # replica word line strap over the active rows' contacts
     assert 1 <= REPLICA_ACTIVE <= ROWS
-    y_last = (REPLICA_ACTIVE * HEIGHT - Y_WL) if REPLICA_ACTIVE % 2 == 0 else (REPLICA_ACTIVE - 1) * HEIGHT + Y_WL
-    column_line(top, x_right + X_RWL, Y_WL - 0.155, y_last + 0.155, "RWL", [])
+    column_line(top, x_right + X_RWL, row_y(0, Y_WL) - 0.155, row_y(REPLICA_ACTIVE - 1, Y_WL) + 0.155, "RWL", [])
 
     # the replica column gets the same shields, so that RBL has a data bitline's capacitance per cell
     for x in (x_replica, x_replica + WIDTH):

@@ -49,8 +49,11 @@ drawn and every macro bench simulates its extracted netlist (capacitance
 only); the periphery is on the schematic with estimated wire loads. The core
 configuration ended in SIGNOFF PASS. The macro configuration ended in
 **SIGNOFF OPEN**: 42 of its 43 rows were met, and the one missed,
-trim_step_over_span, is on the pending list. After e2b2fd9 only the
-documents and the pending list changed.
+trim_step_over_span, is on the pending list. After e2b2fd9 the documents and
+the pending list changed, and the core layout script took one helper for its
+row heights; its GDS was compared with the one before and is identical, and
+DRC, LVS and the strap fault were rerun on it. No whole CI run was made after
+e2b2fd9.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

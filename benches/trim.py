@@ -13,10 +13,11 @@ import trim_search  # noqa: E402
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    # Where the characterized PAD lets the search run down to the floor, the checkerboard starts there beside the
-    # searches, and it runs again at the searches' supply if they end anywhere else. The figure always comes from a
-    # run at the trimmed supply.
-    guess = trim_measure.FLOOR_VOLTS if os.environ["SIGNOFF_CORNER"] in characterized.FLOOR_TRIM_CORNERS else None
+    # The checkerboard starts beside the searches at the supply on which they are characterized to end, and it runs
+    # again at the searches' supply if they end anywhere else. The figure always comes from a run at the trimmed
+    # supply.
+    code = characterized.trim_code(os.environ["SIGNOFF_CORNER"])
+    guess = None if code is None else trim_measure.code_volts(code)
     early = None
     try:
         if guess is not None:

@@ -96,9 +96,9 @@ hold columns are what was run, not characterized limits.
      - 100 MHz at 0.90 to 1.32 V, every corner; 20 ns in the stretch run at
        0.90 V
    * - Clock to Q, read
-     - 2.81 ns
-     - ss, 1.08 V, 85 C, the worst of every corner at its own supply; 5.22 ns
-       at ss, 0.90 V, -20 C
+     - 2.87 ns
+     - ss, 1.08 V, 85 C, with 20 fF on each Q, the worst of every corner at
+       its own supply; 5.35 ns at ss, 0.90 V, -20 C
    * - A, D, CE, WE setup to CLK rising
      - 5 ns
      - as driven; the input register needs 75 ps at ss, -20 C, 1.08 V
@@ -434,16 +434,16 @@ supply through 2 kohm, as the deck first did, the lines gave offsets 1.32 to
 held bitlines). At 0.90 V the sense bench runs only at the four corners that
 trim there.
 
-Read energy is 2.49 pJ at tt (extracted, limit 3 pJ): timing 0.67, decoder
-0.09, array 0.01, bitline restore 0.13, write drivers 0.06, sense amplifiers
-0.55, latches 0.16, output drivers 0.54 and the rest 0.27 pJ. The trimmed
-supply at ss is code 6, the lowest code at which the gauge still reads 16
-stages; every other corner reads at least the guard at the 0.90 V floor. The
-step ratio at ff misses its limit of 1.2 and is listed in signoff/pending. At
-ss and 0.90 V the access exceeds 5 ns, which is why the ss search stops at
-1.02 V. The lock search, described under Trim procedure, ended on its
-characterized code at every corner. The model's gauge count is given as model
-and transistors.
+Read energy is 2.49 pJ at tt with 20 fF on each Q (extracted, limit 3 pJ):
+timing 0.67, decoder 0.09, array 0.01, bitline restore 0.13, write drivers
+0.06, sense amplifiers 0.55, latches 0.16, output drivers 0.54 and the rest
+0.27 pJ. The trimmed supply at ss is code 6, the lowest code at which the
+gauge still reads 16 stages; every other corner reads at least the guard at
+the 0.90 V floor. The step ratio at ff misses its limit of 1.2 and is listed
+in signoff/pending. At ss and 0.90 V the access exceeds 5 ns, which is why the
+ss search stops at 1.02 V. The lock search, described under Trim procedure,
+ended on its characterized code at every corner. The model's gauge count is
+given as model and transistors.
 
 Access and gauge against supply
 -------------------------------

@@ -687,6 +687,125 @@ ended, and ended by 64, and the lock searches ran from 50 to 66 minutes.
 Each new row of a later issue has to find its own room, since the run is
 still bound by its CPU: 562 CPU-minutes are 70 minutes on eight cores.
 
+An eighth round followed the clean-clone CI run of 9657763 on an 8-core 2.0
+GHz Xeon host, which CI's 120 minutes cut off (README). On that host a
+profile of the pattern deck at tt, alone on the machine, to the first access
+(60 ns, 5,143 Newton iterations) took 288 CPU-seconds, 56 ms an iteration,
+of which 50 ms went into loading the matrix: the macro has 4,549 PSP
+transistors, and perf put 48% of the run in the PSP model's evaluation and
+14% more in its pow, log and exp. Under CI's load an iteration took about 68
+ms (46 minutes for the 40,800 or so iterations that the EPYC profile of the
+seventh round counts up to 660 ns). With 2 MB pages for ngspice's heap
+(glibc.malloc.hugetlb=1) the same profile took 263 in place of 262 seconds
+of analysis. The cost of a run is its Newton iterations. With its stopped
+runs taken to their end at the same pace, the run of 9657763 comes to about
+990 CPU-minutes, more than eight cores give in 120 minutes.
+
+23. The trim bench's checkerboard starts beside the searches at the supply
+    on which they are characterized to end, now at ss (1.02 V) too. In the
+    run of 9657763 the ss bench waited 30 minutes for its searches and then
+    ran its checkerboard for 43, the longest chain of the run.
+24. The sense offset search takes ten halvings of its 300 mV range in place
+    of thirteen, 0.29 mV in place of 0.04 mV. Replayed on the calls of the
+    180 samples of the run of 9657763, each corner's sigma of offset over
+    split moved by at most 0.11%, and the three calls dropped, those nearest
+    the offset, took 29% of the offset deck's simulated time.
+25. The pattern bench's bound is 80 minutes, the model bench's 40 and the
+    energy bench's 45, so that a slower host does not stop them.
+
+The clean-clone CI run of d2a1385 with items 23 to 25 in, on the same host,
+took 141 minutes (2:20:48) of wall time and 1,076 CPU-minutes and ended in
+SIGNOFF OPEN. The sense and read margins came within 0.11% of the run of
+9657763, and access, read energy, the model's error, trim_step_over_span
+and the pattern's figures were those of the datasheet. No run hit
+its bound: the pattern runs took 73 to 76 minutes. The 120 minutes of
+CI and the 75 it must stay within are not met on that host.
+
+Tried and dropped in that round, each on the function sequence at the
+trimmed supply (the trim bench's checkerboard) from the run of 9657763,
+unless said otherwise:
+
+- Trapezoidal accesses at 3e-4 with trtol 14 in place of 7 took 11,967 in
+  place of 13,867 iterations over 24 accesses at tt (14% fewer), and 14 in
+  the first wake 3,872 in place of 4,828 (20%). trtol 25 stopped with
+  "timestep too small" at node vddboard at 71.2 ns.
+- Trapezoidal accesses at 1e-3 stopped at 66.1 ns at tt, also with gmin
+  1e-10 and with 1 aF on every node (``cshunt``), and at 71.2 ns with
+  abstol 1e-9 and at 86.1 ns with 1e12 ohm from every node to ground
+  (``rshunt``). Trapezoidal at 5e-4 with trtol 14 stopped at 66.1 ns too.
+- Gear accesses at 5e-4 stopped at ss (1.02 V) at 90.0 ns, on a clock edge,
+  also with ``rshunt``. With ``cshunt`` at 1e-18 F the same deck stopped at
+  29.05 ns, in the first wake, under gear at 1e-4, and it stopped there also
+  with gmin 1e-10 and with itl4 50. Gear at 1e-3 stopped at sf (0.90 V) at
+  141.3 ns; with ``cshunt`` it passed that point (the run was stopped by
+  hand at 168 ns). The stops move with any change of the run, as the
+  power-up stop did (Power-up at sf after the retime), and none of the
+  options above cures them: each stop is a Newton iteration that fails at
+  every step down to 1.25e-21 s.
+- Gear accesses at 1e-3 through the whole function sequence took 38,001
+  iterations at tt, against about 41,800 for trapezoidal at 3e-4 (4,828 to
+  the first access and 578 an access on the same deck cut at 30 cycles),
+  only 9% fewer, and stopped at sf (141.3 ns) and fs (262.4 ns). A second
+  run with trapezoidal at 3e-4 where the first stops would have cost more at
+  those corners than it saved at the others. The pattern deck with gear at
+  1e-3 was started at every corner and stopped by hand once the function
+  runs showed this.
+- The trim search with trtol 14 (``set xtrtol=14``) at tt ended on the same
+  code in 1,030 in place of about 1,130 CPU-seconds (9%), too little for
+  the risk to the monitor's step figures.
+
+A ninth round asked where the run of d2a1385 spent its time, bench by
+bench. Its folders give each ngspice process a start and an end, and each
+5 s of the run was shared out among the processes running then, at most
+one core each. That sums to 1,064 CPU-minutes against the 1,076 that
+/usr/bin/time gave:
+
+=========================================  =============  ===========
+Runs                                       Rows           CPU-minutes
+=========================================  =============  ===========
+pattern, 5 runs                            locked         303
+trim searches, 10                          locked         207
+trim checkerboard, 5                       locked         181
+sense samples at the corners' supplies     locked         71
+model bench, macro and monitor runs, 5     locked         74
+access, 2                                  locked         26
+energy                                     locked         13
+flow                                       locked         4
+lock searches, 5                           project        79
+sense samples at 0.90 V, 80                project        57
+monitor block, 5                           project        31
+wake, 10                                   project        19
+=========================================  =============  ===========
+
+The locked rows alone come to about 879 CPU-minutes, 110 minutes on eight
+fully loaded cores before the build, the faults and the project rows.
+With the project rows, the run is CPU-bound from start to end (1,064
+CPU-minutes in 133 minutes of spec check, eight cores busy throughout), so
+no order of the runs gains anything either.
+
+Two more levers were measured on the trim bench's checkerboard deck of that
+run, cut at 30 cycles, eight decks side by side on the otherwise idle host:
+
+- Newton tolerance apart from truncation. The accesses at trapezoidal reltol
+  1e-3 with trtol 2.1 (the same truncation tolerance as 3e-4 with trtol 7,
+  and a Newton tolerance 3.3 times looser) took 18,356 in place of 18,695
+  iterations at tt, 18,986 in place of 19,465 at ss and 18,777 in place of
+  19,136 at sf (2%), with the same 4,037 time points at tt. The first wake
+  at gear 3e-4 with trtol 2.33 as well took 18,270 at tt and 18,637 at sf.
+  A time point takes about 4.6 Newton iterations whatever the tolerance. The
+  rejected points (23%) were not looked into here; the fourth round found
+  them rejected on truncation error on the access deck.
+- One model card for every device. A chain of 2,000 inverters, each of two
+  0.5/0.13 um devices, took 92.5 s of matrix load over 3,464 iterations with each
+  device in the kit's subcircuit, whose model card is built for each
+  instance, and 93.8 s with both devices on a shared card; 200 inverters
+  took 6.9 us a device evaluation, 2,000 took 6.7. The per-instance cards
+  cost memory (425 against 171 MB) but no time, so the cost of an
+  iteration is the PSP evaluation itself.
+
+On that host the locked rows need more than CI's 120 minutes as their
+benches stand, and nothing in this round or the last brings them under.
+
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------
 

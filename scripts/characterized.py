@@ -46,10 +46,16 @@ LOCKS = {
 }
 
 
-# Corners at which the characterized PAD lets the 100 MHz trim search run down to the 0.90 V floor, as it did in the
-# CI run of 953c6bb; at ss the read path stops it above the floor (1.02 V there). The trim bench starts its
-# checkerboard at the floor beside the searches at these corners, as a head start only.
-FLOOR_TRIM_CORNERS = ("tt", "ff", "sf", "fs")
+# The supply code on which the 100 MHz trim search ends at each corner with the characterized PAD, as in the CI runs
+# of 953c6bb, a3058ed, e2b2fd9 and 9657763: the 0.90 V floor at tt, ff, sf and fs, and 1.02 V at ss, where the read
+# path stops it above the floor. The trim bench starts its checkerboard at that supply beside the searches, as a
+# head start only.
+TRIM_CODES = {"tt": 9, "ss": 6, "ff": 9, "sf": 9, "fs": 9}
+
+
+def trim_code(corner):
+    """The characterized code of the 100 MHz search at a corner, or None where none is kept."""
+    return TRIM_CODES.get(corner)
 
 
 def lock(corner):

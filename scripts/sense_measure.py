@@ -142,11 +142,14 @@ class Session:
         self.log.close()
 
 
-def offset_mv(session, vdd, sample_ns, early_ns=None, low_mv=-150.0, high_mv=150.0, steps=13, settle_mv=1.0):
+def offset_mv(session, vdd, sample_ns, early_ns=None, low_mv=-150.0, high_mv=150.0, steps=10, settle_mv=1.0):
     """Differential input (INP minus INN) at which the StrongARM changes its call.
 
     The range is half the smallest split at SAE, where an offset already fails the sense row. A
-    narrower one lost samples at ff, where the small amplifier's offset passed 60 mV.
+    narrower one lost samples at ff, where the small amplifier's offset passed 60 mV. Ten halvings
+    leave 0.29 mV of it. Replayed on the 180 samples of the CI run of 9657763, which took thirteen
+    (0.04 mV), they moved each corner's sigma of offset over split by at most 0.11%, and they save
+    the three calls nearest the offset, which are the slowest to resolve (29% of the simulated time).
 
     With early_ns, each input first runs only that far, and one that has not resolved there (as
     near the offset) runs again to sample_ns. An input still unresolved at sample_ns ends the

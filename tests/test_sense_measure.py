@@ -195,7 +195,8 @@ def test_threshold_bad_range_raises():
 @pytest.mark.parametrize("offset", [4.2, -7.9, 72.5, -131.0])
 def test_offset_from_session(offset):
     found = sense_measure.offset_mv(FakeSession(offset), 1.2, 4.0)
-    assert found == pytest.approx(offset, abs=0.05)
+    # ten halvings of the 300 mV range
+    assert found == pytest.approx(offset, abs=0.15)
 
 
 def test_offset_swapped_outputs_raise():
@@ -213,10 +214,10 @@ def test_offset_swapped_outputs_raise():
 def test_offset_early_sample_falls_back_near_offset():
     session = FakeSession(-7.9, slow_mv=1.0)
     found = sense_measure.offset_mv(session, 1.2, 4.0, 2.5)
-    assert found == pytest.approx(-7.9, abs=0.05)
+    assert found == pytest.approx(-7.9, abs=0.15)
     late = session.stops.count(4.1)
-    assert 1 <= late < 13
-    assert session.stops.count(2.6) == 13
+    assert 1 <= late < 10
+    assert session.stops.count(2.6) == 10
 
 
 def test_offset_unresolved_at_last_sample_raises():

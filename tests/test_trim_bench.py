@@ -1,4 +1,5 @@
-# The trim bench's head start: a checkerboard at the floor beside the searches, kept only where they end there
+# The trim bench's head start: a checkerboard beside the searches at their characterized supply, kept only where they
+# end there
 
 import importlib.util
 import sys
@@ -75,9 +76,26 @@ def test_head_start_is_dropped_where_the_searches_end_above_the_floor(monkeypatc
     assert "errors = 1020" in capsys.readouterr().out
 
 
-def test_no_head_start_where_the_floor_is_not_expected(monkeypatch, tmp_path, capsys):
-    assert "ss" not in characterized.FLOOR_TRIM_CORNERS
+def test_head_start_at_ss_is_kept_where_the_searches_end_above_the_floor(monkeypatch, tmp_path, capsys):
+    assert characterized.trim_code("ss") == 6
     runs = Runs(monkeypatch, tmp_path, "ss", [6, 6])
+    assert trim_bench.main() == 0
+    assert runs.started == [pytest.approx(1.02)] and runs.finished == [pytest.approx(1.02)]
+    assert "errors = 1020" in capsys.readouterr().out
+
+
+def test_head_start_at_ss_is_dropped_where_the_searches_end_at_the_floor(monkeypatch, tmp_path, capsys):
+    runs = Runs(monkeypatch, tmp_path, "ss", [trim_measure.FLOOR_CODE, trim_measure.FLOOR_CODE])
+    assert trim_bench.main() == 0
+    assert runs.started == [pytest.approx(1.02), 0.90]
+    assert runs.finished == [0.90]
+    assert runs.stopped[0] == "process 1.02"
+    assert "errors = 900" in capsys.readouterr().out
+
+
+def test_no_head_start_at_a_corner_with_no_characterized_code(monkeypatch, tmp_path, capsys):
+    assert characterized.trim_code("nocorner") is None
+    runs = Runs(monkeypatch, tmp_path, "nocorner", [6, 6])
     assert trim_bench.main() == 0
     assert runs.started == [pytest.approx(1.02)]
     assert "errors = 1020" in capsys.readouterr().out

@@ -52,8 +52,10 @@ configuration ended in SIGNOFF PASS. The macro configuration ended in
 trim_step_over_span, is on the pending list. After e2b2fd9 the documents and
 the pending list changed, and the core layout script took one helper for its
 row heights; its GDS was compared with the one before and is identical, and
-DRC, LVS and the strap fault were rerun on it. No whole CI run was made after
-e2b2fd9.
+DRC, LVS and the strap fault were rerun on it. The two whole CI runs after
+e2b2fd9, both on a slower host, went past CI's 120 minutes: 9657763 failed
+on signoff's time-outs, and d2a1385 ended in SIGNOFF OPEN after 141
+minutes, as given below.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -62,11 +64,11 @@ e2b2fd9.
 | retention at 0.7 V | 0 bits | 0 | every corner | met |
 | sleep_leakage, inputs at 1 in sleep, read at the end of a 1 us sleep | 2 uA | 1.21 uA | ff, 85 C | met |
 | wake, sleep release to first correct read | 50 ns | 40.0 ns | ss, -20 C | met |
-| access, clock to data, extracted array | 5 ns | 2.87 ns | ss, 85 C (2.86 ns at -20 C) | met |
+| access, clock to data, extracted array, with 20 fF on each Q | 5 ns | 2.87 ns | ss, 85 C (2.86 ns at -20 C) | met |
 | sense_margin, offset sigma over split (floating bitlines) | 0.1666 | 0.105 | ff (20 samples a corner) | met |
 | trim_single_code | 1 | 1 | every corner | met |
 | trim_function at the trimmed supply | 0 bits | 0 | tt, ff, sf, fs at 0.90 V, ss at 1.02 V | met |
-| read_energy, extracted array | 3 pJ | 2.49 pJ | tt | met |
+| read_energy, extracted array, with 20 fF on each Q | 3 pJ | 2.49 pJ | tt | met |
 | model_access, model against the extracted macro | 10% | 0.27% | tt (0.10 to 0.22% elsewhere) | met |
 | controller_bench, failures over 30 runs around the model | 0 | 0 | logic | met |
 | controller_reset, unknown outputs after reset in Icarus | 0 | 0 | logic | met |
@@ -176,6 +178,69 @@ The runs before it: a3058ed took 73 minutes and 562 CPU-minutes; 953c6bb took
 6,356 s; 34f3af7 took 113 minutes and 657 CPU-minutes; b4e9114 took 105
 minutes and 595 CPU-minutes.
 
+A later `.ci/run` of 9657763, on a clean clone on an 8-core 2.0 GHz Xeon host
+that was otherwise idle, took **117 minutes (7,024 s) of wall time and 877
+CPU-minutes** (52,454 s user and 169 s system) and ended in SIGNOFF FAIL on the
+macro, with the core in SIGNOFF PASS. Every pattern run had passed 660 ns of
+its 1.88 us when signoff stopped it at its 46-minute time-out, and the model
+bench at tt and ss stopped at its 20-minute one, so the 14 rows that read those
+runs gave no value. Of the other rows, trim_step_over_span read 1.054 at ff as
+before and the rest were met, with the access, read energy and sense_margin
+figures of the table above. The cell netlists and stimulus built from 9657763
+and from e2b2fd9 are the same apart from path comments, their core GDS files
+are identical by KLayout's LayoutDiff, and nothing in CI reads the documents,
+so the failure comes from the host's speed. The run used 1.7 times the CPU time
+of the e2b2fd9 run although its pattern runs were cut short, and the faults
+took 312 s against 164 s. On such a host the pattern bench needs more than
+signoff's time-out allows (cpu_aim in signoff/pending).
+
+A `.ci/run` of d2a1385, on a clean clone on the same 8-core 2.0 GHz Xeon
+host, otherwise idle, with the pattern bound at 80 minutes, the model's at
+40 and the energy bench's at 45, the ss checkerboard beside its searches and
+ten halvings in the sense offset search, took **141 minutes (2:20:48) of
+wall time and 1,076 CPU-minutes** (64,359 s user and 206 s system) and
+exited 0: the macro in **SIGNOFF OPEN**, 42 of its 43 rows met and
+trim_step_over_span (1.054 at ff) on the pending list, and the core in
+SIGNOFF PASS. That is 21 minutes over CI's limit and 66 over the 75 that CI
+must stay within. The spec check took 8,010 s and the faults 415 s. The
+five pattern runs ended after 73 to 76 minutes, inside the new bound, with
+0 errors and 0 retention errors at every corner, 1.21 uA of sleep current
+at ff, a 40.1 ns wake at ss, VDDP at 0.78 mV and VDDA 0.96 mV off VRET at
+ff, and 16 stages at the GAUGE pins at every corner. The searches ended on
+0.90 V at tt and ff and on 1.02 V at ss, where the checkerboard started
+beside them. sense_margin read 0.1053, sense_margin_trimmed 0.1210,
+read_margin 0.1370 and read_margin_trimmed 0.1642, within 0.11% of the run
+of 9657763 with thirteen halvings; access, read energy and the model's
+error are as in the table above. Two searches took 38 to 45 CPU-minutes a
+corner, the model bench 14 to 15 and a lock search 14 to 16, against about
+20, 9 and 7 on the EPYC host. A profile on that host (doc/failures.rst, CI
+over its CPU aim, eighth round) puts a whole-macro Newton iteration at 56 ms
+alone and about 68 ms under CI's load, most of it in the PSP model, and
+none of the looser tolerances tried ran through at every corner. On such a
+host CI's 120 minutes and the 75 are out of reach as the benches stand; on
+the EPYC host the whole run took 66 minutes and 511 CPU-minutes.
+
+Shared out by the start and end of each ngspice process, that run's CPU goes
+to the pattern (303 CPU-minutes), the trim searches (207) and the trim
+checkerboard (181), the sense samples (71 at the corners' supplies, 57 at
+0.90 V), the lock searches (79), the model bench (74), the monitor block
+(31), the access bench (26), the wake (19), read energy (13) and the flow
+(4). The benches of the locked rows alone come to about 879 CPU-minutes,
+110 minutes on eight fully loaded cores before the build, the faults and the
+project rows, so on this host CI's 120 minutes can't be met by any order of
+the runs, nor by leaving the project rows out (doc/failures.rst, CI over its
+CPU aim, ninth round).
+
+A `.ci/run` of 21e5716, which changed only the documents and the pending list
+after d2a1385, on a clean clone on the same host, otherwise idle, took **136
+minutes (2:16:01) of wall time and 1,043 CPU-minutes** (62,386 s user and
+178 s system) and exited 0, with the macro in SIGNOFF OPEN (42 of 43 rows,
+trim_step_over_span as before) and the core in SIGNOFF PASS. The spec check
+took 7,858 s and the faults 290 s. Every figure came out as in the run of
+d2a1385, to the printed digit. After 21e5716 only the README, the cpu_aim
+row of signoff/pending and the wording of two items in the failure notes
+changed.
+
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
 
@@ -236,13 +301,15 @@ the datasheet from the folders of the last whole signoff run.
 - Simulation cost. On an 8-core 2.45 GHz EPYC host a 100 MHz cycle of the
   whole macro took about 28 CPU-seconds at reltol=1e-4 (KLU, gear, a 1 ns
   maximum step, only the measured nodes saved), against the 20 s budgeted in
-  the MAETRIM architecture (Verification plan). The accesses now run
-  trapezoidal (reltol 3e-4 where bits are counted, 1e-4 in the access and
-  energy benches), and gear carries the ramp and the power-up sleep at 3e-5
-  and the first wake and every later sleep, wake and monitor cycle at 1e-4.
-  With a clock slower than 15 ns (the 50 MHz stretch run) the reads and
-  writes keep 1e-4 too. The pattern's final sleep runs without a step
-  ceiling from its fifth cycle, with the bench clock source held low. A deck
+  the MAETRIM architecture (Verification plan). On an 8-core 2.0 GHz Xeon
+  host an iteration of the whole macro takes 56 ms alone and about 68 ms
+  under CI's load. The accesses now run trapezoidal (reltol 3e-4 where bits
+  are counted, 1e-4 in the access and energy benches), and gear carries the
+  ramp and the power-up sleep at 3e-5 and the first wake and every later
+  sleep, wake and monitor cycle at 1e-4. With a clock slower than 15 ns (the
+  50 MHz stretch run) the reads and writes keep 1e-4 too. The pattern's
+  final sleep runs without a step ceiling from its fifth cycle, with the
+  bench clock source held low. A deck
   quits with an error where its transient stops short, since ngspice would
   otherwise start it again from time 0. See
   doc/failures.rst (simulation cost, CI over its time limit, CI over its CPU

@@ -9,7 +9,8 @@ SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 ARRAY_CELLS := mt_bitcell mt_dummycell mt_replicacell mt_replicaoff
 
-.PHONY: all cells stimulus rtl setup test signoff check clean lowest crossings trim-temperature flow flow-png datasheet-plots
+.PHONY: all cells stimulus rtl setup test signoff check clean lowest trim-skews project-rows crossings trim-temperature flow flow-png \
+  datasheet-plots
 
 all: cells build/cells/maetrim_core.spice stimulus rtl layout
 
@@ -79,6 +80,21 @@ lowest: all
 	@mkdir -p build; rm -f build/lowest.log
 	@status=0; signoff sim sweeps/lowest.toml lowest stretch --out build/lowest > build/lowest.log 2>&1 || status=1; \
 	cat build/lowest.log; exit $$status
+
+# The trim bench at sf and fs, which CI leaves out (it runs tt, ss and ff). Its results, failures too, go into the
+# README.
+trim-skews: all
+	@mkdir -p build; rm -f build/trim_skews.log
+	@status=0; signoff sim sweeps/trim_skews.toml trim_skews --out build/trim_skews > build/trim_skews.log 2>&1 || status=1; \
+	cat build/trim_skews.log; exit $$status
+
+# The project rows that CI leaves out: the lock searches, the monitor block at every corner, the wake synchronizer
+# and the sense samples at 0.90 V. Their results, failures too, go into the README.
+project-rows: all
+	@mkdir -p build; rm -f build/project_rows.log
+	@status=0; signoff sim sweeps/project_rows.toml trim_lock monitor_block wake sense_trimmed --out build/project_rows \
+	  > build/project_rows.log 2>&1 || status=1; \
+	cat build/project_rows.log; exit $$status
 
 # Each block's shortest bench at the crossings of the ranges, outside CI, one run at a time. The figures,
 # failures too, go into doc/crossings.rst.

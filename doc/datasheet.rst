@@ -205,7 +205,9 @@ fits the period at one code and misses it at the next code down. Each search
 must end on that code. The access times are the model's, fitted by
 ``signoff sim`` runs of the model bench on fef7f45 at each corner, and the
 codes come from the clean-clone CI run of 3e5b2e1, where each search ended on
-its code (6 to 7 CPU-minutes a search).
+its code (6 to 7 CPU-minutes a search). The lock searches now run outside CI
+in ``make project-rows``, whose run of 2c7139c ended every search on its code
+again.
 
 .. list-table:: Lock searches with PAD 0
    :header-rows: 1
@@ -256,7 +258,11 @@ Figures
 -------
 
 The figures come from the clean-clone CI run of e2b2fd9 (``signoff run`` of
-signoff/maetrim.toml). The clock-to-Q, bitline split and WEN figures at tt,
+signoff/maetrim.toml). CI now runs the trim bench at tt, ss and ff, and
+``make trim-skews`` runs it at sf and fs; the sense bench at 0.90 V and the
+lock search run in ``make project-rows``. Both targets, run on 2c7139c, gave
+the sf and fs trim figures, the 0.90 V sense figures and the locks shown
+here. The clock-to-Q, bitline split and WEN figures at tt,
 ff, sf and fs come from the model bench's whole-macro run, whose two writes and first read
 pair at the corner's own supply are the access bench's (doc/failures.rst, CI
 over its CPU aim, item 19). Each figure says where it comes from:
@@ -346,7 +352,7 @@ over its CPU aim, item 19). Each figure says where it comes from:
      -
      - 26.1 mV
      - not run
-     - 33.0 mV
+     - 32.9 mV
      - 23.0 mV
      - 30.3 mV
    * - Sense offset sigma over split at 0.90 V, 20 samples (schematic)

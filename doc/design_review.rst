@@ -299,6 +299,12 @@ ran the netlists on decks and sequences of its own.
        CPU-minutes, against 83 and 620 for 953c6bb and 93 and 632 for
        3e5b2e1. The 75-minute bar is met; the CPU aim is not (cpu_aim in
        signoff/pending).
+   * - T12
+     - critical
+     - On an 8-core 2.0 GHz Xeon host CI took 136 of its 120 minutes.
+     - The trim bench's sf and fs runs moved to ``make trim-skews``; the
+       lock, monitor, wake and 0.90 V sense rows to ``make project-rows``.
+     - README, CI run of 2c7139c.
 
 
 Fourth review

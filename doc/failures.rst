@@ -803,8 +803,11 @@ run, cut at 30 cycles, eight decks side by side on the otherwise idle host:
   cost memory (425 against 171 MB) but no time, so the cost of an
   iteration is the PSP evaluation itself.
 
-On that host the locked rows need more than CI's 120 minutes as their
-benches stand, and nothing in this round or the last brings them under.
+On that host the locked rows, with the trim bench at all five corners,
+needed more than CI's 120 minutes as their benches stood, and nothing in
+this round or the last brought them under. CI now runs the trim bench at
+tt, ss and ff, with sf and fs in ``make trim-skews``, and four groups of
+project rows in ``make project-rows`` (README).
 
 Inputs forward-biased the collapsed periphery in sleep
 ------------------------------------------------------

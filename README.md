@@ -220,7 +220,7 @@ runs the trim bench at sf and fs (sweeps/trim_skews.toml, about 95
 CPU-minutes), and `make project-rows` runs the project rows that CI leaves
 out: the lock searches, the monitor block at every corner, the wake
 synchronizer and the sense samples at 0.90 V (sweeps/project_rows.toml, about
-110 CPU-minutes). Their results, failures too, go into the tables above.
+110 CPU-minutes; both figures from the EPYC host). Their results, failures too, go into the tables above.
 Three longer targets also stay outside CI. `make lowest` measures both stretch rows
 (sweeps/lowest.toml): the lowest-supply sweep of trim_near_lowest at every
 corner (about 30 to 45 CPU-minutes a corner) and, beside it, the pattern at

@@ -167,7 +167,7 @@ minutes that CI must stay within on the machine at hand and just under the
 ceiling of 400 CPU-minutes, and over the aim of 240 (cpu_aim in
 signoff/pending). pytest passed 353 tests. The macro's spec check took 3,088 s
 and its faults 199 s; the core's configuration ran beside it. After 2c7139c
-only the documents and the reason of cpu_aim in signoff/pending changed.
+only the documents and two reasons in signoff/pending changed.
 
 `make trim-skews` and `make project-rows` of 2c7139c ran side by side on the
 same host before that CI run. The trim skews took 32 minutes (31:53) and 93
